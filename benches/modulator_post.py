@@ -1,0 +1,87 @@
+import os
+from pathlib import Path
+
+import numpy as np
+
+from copsig import (crossings, mean_error_pct, read_wrdata, sample, strobe_bits,
+                    weighted_mean, wrong_decisions)
+
+PERIOD = 1 / 512e3
+FIRST_EDGE = PERIOD / 2
+RESET_CYCLES = 4
+CYCLES = 200
+MEASURED = (9, 200)
+IBIAS = 5e-6
+SKEW = 3e-9
+
+
+def cycle_start(n):
+    return FIRST_EDGE + (RESET_CYCLES + n) * PERIOD
+
+
+def strobe_times(time, strobe, vdd):
+    edges = crossings(time, strobe, vdd / 2, rising=True)
+    times = []
+    for n in range(1, CYCLES + 1):
+        near = edges[np.abs(edges - cycle_start(n)) < PERIOD / 4]
+        if near.size != 1:
+            raise SystemExit(f"cycle {n}: {near.size} strobe edges near the clock edge")
+        times.append(near[0])
+    return np.array(times)
+
+
+def window(time, value, first, last):
+    inside = (time >= cycle_start(first)) & (time < cycle_start(last + 1))
+    return time[inside], value[inside]
+
+
+def select_changes(time, phi2d, selects, vdd):
+    """Reference-select edges that phi2d's own edges do not explain."""
+    phase_edges = np.concatenate([crossings(time, phi2d, vdd / 2, rising=True),
+                                  crossings(time, phi2d, vdd / 2, rising=False)])
+    count = 0
+    for select in selects:
+        for rising in (True, False):
+            for edge in crossings(time, select, vdd / 2, rising=rising):
+                if np.abs(phase_edges - edge).min() > SKEW:
+                    count += 1
+    return count
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    xin = float(os.environ["SIGNOFF_XIN"])
+    names = ["v(bit)", "v(vmid)", "v(xdut.vout1)", "v(xdut.vout2)", "v(xdut.strobe)",
+             "v(xdut.phi2d)", "v(xdut.selp)", "v(xdut.seln)", "i(vsup)"]
+    wave = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "modulator.txt", names)
+    time = wave["time"]
+
+    strobes = strobe_times(time, wave["v(xdut.strobe)"], vdd)
+    starts = np.array([cycle_start(n) for n in range(1, CYCLES + 1)])
+    bits = strobe_bits(time, wave["v(bit)"], starts + 0.75 * PERIOD, vdd)
+    mean = weighted_mean(bits)
+
+    vmid = sample(time, wave["v(vmid)"], strobes - 1e-9)
+    wrong = wrong_decisions(bits, time, wave["v(xdut.vout2)"], vmid, strobes)
+
+    span, current = window(time, -wave["i(vsup)"], *MEASURED)
+    supply = np.trapezoid(current, span) / (span[-1] - span[0])
+    power = vdd * (supply + IBIAS)
+
+    _, vout1 = window(time, wave["v(xdut.vout1)"], *MEASURED)
+    _, vout2 = window(time, wave["v(xdut.vout2)"], *MEASURED)
+    changes = select_changes(time, wave["v(xdut.phi2d)"],
+                             [wave["v(xdut.selp)"], wave["v(xdut.seln)"]], vdd)
+
+    print(f"bitstream_mean = {mean:.5f}")
+    print(f"mean_error_pct = {mean_error_pct(mean, xin):.4f}")
+    print(f"power_uw = {power * 1e6:.2f}")
+    print(f"wrong_decisions = {wrong}")
+    print(f"vout1_min_v = {vout1.min():.4f}")
+    print(f"vout1_max_v = {vout1.max():.4f}")
+    print(f"vout2_min_v = {vout2.min():.4f}")
+    print(f"vout2_max_v = {vout2.max():.4f}")
+    print(f"select_changes = {changes}")
+
+
+main()

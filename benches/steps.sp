@@ -1,0 +1,19 @@
+copsig full-scale reversals: +fs 10 cycles, -fs 20, +fs 20
+.include $ROOT/cells/integrator1.spice
+.include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/copsig.spice
+.include $ROOT/benches/references.inc
+
+* input steps land in the clock's low half, away from sampling edges
+vin_src vin_s 0 pwl(0 {vmid+0.5} {15.25*tclk} {vmid+0.5} {15.25*tclk+2n} {vmid-0.5}
++ {35.25*tclk} {vmid-0.5} {35.25*tclk+2n} {vmid+0.5})
+
+.save v(clk) v(xdut.vout1) v(xdut.vout2)
+.options method=gear
+.control
+tran 2n 108.4u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata steps.txt v(clk) v(xdut.vout1) v(xdut.vout2)
+.endc
+.end

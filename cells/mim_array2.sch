@@ -1,0 +1,85 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=cr2_t}
+C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=cr2_b}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=cf2_t}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=cf2_b}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CR1 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=cr2_t}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=cr2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 0 0 0 {name=CR2 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 -30 0 1 {name=l3 lab=cr2_t}
+C {devices/lab_pin.sym} 140 30 0 1 {name=l4 lab=cr2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CF1 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 lab=cf2_t}
+C {devices/lab_pin.sym} 280 30 0 1 {name=l6 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=CF2 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l7 lab=cf2_t}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l8 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=CF3 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 -30 0 1 {name=l9 lab=cf2_t}
+C {devices/lab_pin.sym} 560 30 0 1 {name=l10 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CF4 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -30 0 1 {name=l11 lab=cf2_t}
+C {devices/lab_pin.sym} 700 30 0 1 {name=l12 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 120 0 0 {name=CF5 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 90 0 1 {name=l13 lab=cf2_t}
+C {devices/lab_pin.sym} 0 150 0 1 {name=l14 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 120 0 0 {name=CF6 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 90 0 1 {name=l15 lab=cf2_t}
+C {devices/lab_pin.sym} 140 150 0 1 {name=l16 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 120 0 0 {name=CF7 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 90 0 1 {name=l17 lab=cf2_t}
+C {devices/lab_pin.sym} 280 150 0 1 {name=l18 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 120 0 0 {name=CF8 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 90 0 1 {name=l19 lab=cf2_t}
+C {devices/lab_pin.sym} 420 150 0 1 {name=l20 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 120 0 0 {name=CF9 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 90 0 1 {name=l21 lab=cf2_t}
+C {devices/lab_pin.sym} 560 150 0 1 {name=l22 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 120 0 0 {name=CF10 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 90 0 1 {name=l23 lab=cf2_t}
+C {devices/lab_pin.sym} 700 150 0 1 {name=l24 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=CF11 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 210 0 1 {name=l25 lab=cf2_t}
+C {devices/lab_pin.sym} 0 270 0 1 {name=l26 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 240 0 0 {name=CF12 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 210 0 1 {name=l27 lab=cf2_t}
+C {devices/lab_pin.sym} 140 270 0 1 {name=l28 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 240 0 0 {name=CF13 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 210 0 1 {name=l29 lab=cf2_t}
+C {devices/lab_pin.sym} 280 270 0 1 {name=l30 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 240 0 0 {name=CF14 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 210 0 1 {name=l31 lab=cf2_t}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l32 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 240 0 0 {name=CF15 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 210 0 1 {name=l33 lab=cf2_t}
+C {devices/lab_pin.sym} 560 270 0 1 {name=l34 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 240 0 0 {name=CF16 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 210 0 1 {name=l35 lab=cf2_t}
+C {devices/lab_pin.sym} 700 270 0 1 {name=l36 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=CF17 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 330 0 1 {name=l37 lab=cf2_t}
+C {devices/lab_pin.sym} 0 390 0 1 {name=l38 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 360 0 0 {name=CF18 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 330 0 1 {name=l39 lab=cf2_t}
+C {devices/lab_pin.sym} 140 390 0 1 {name=l40 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 360 0 0 {name=CF19 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 330 0 1 {name=l41 lab=cf2_t}
+C {devices/lab_pin.sym} 280 390 0 1 {name=l42 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 360 0 0 {name=CF20 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l43 lab=cf2_t}
+C {devices/lab_pin.sym} 420 390 0 1 {name=l44 lab=cf2_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 360 0 0 {name=CD1 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 330 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 560 390 0 1 {name=l46 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 360 0 0 {name=CD2 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 330 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 700 390 0 1 {name=l48 lab=vss}
+T {the same 0.15 pF unit as Cr1, so c = 0.5 by unit counts; Cr2 2 units and Cf2 20 units make one unit of u2 50 mV} 0 -160 0 0 0.25 0.25 {}
+T {grid: D F F F F F / F F F R F F / F F R F F F / F F F F F D, Cr2 at the centre} 0 -130 0 0 0.25 0.25 {}

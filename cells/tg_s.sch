@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=a}
+C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=b}
+C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=enb}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=a}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=b}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=b}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=enb}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=a}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MND W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l9 lab=b}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l10 lab=enb}
+C {devices/lab_pin.sym} 20 180 0 1 {name=l11 lab=b}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 150 0 0 {name=MPD W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 120 0 1 {name=l13 lab=b}
+C {devices/lab_pin.sym} 180 150 0 0 {name=l14 lab=en}
+C {devices/lab_pin.sym} 220 180 0 1 {name=l15 lab=b}
+C {devices/lab_pin.sym} 220 150 0 1 {name=l16 lab=vdd}
+T {reset and summing-node clamps, slow edges allowed} 0 -90 0 0 0.25 0.25 {}
+T {half-size dummies on b, the capacitor side, cancel channel charge} 0 220 0 0 0.2 0.2 {}

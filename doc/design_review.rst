@@ -1,0 +1,49 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who were given only the specification and the plan. They worked concrete cases through it by hand and with the ideal difference-equation loop. The table keeps each fault that held, its severity, the fix that the design now carries, and the bench or test that covers it. Where that bench does not exist yet the entry says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OTA1 in phi1 at 85 C, with Cin2 on vout1 and the channel-to-substrate capacitance of Cf1 (0.21 of its gate capacitance) on the summing node, reaches 4.8 MHz instead of the planned 9 MHz. OTA2 at 30 uA falls below 60 degrees in phi1.
+     - serious
+     - The second integrator is halved (Cin2 4 of 40 MOS units, Cr2 2 and Cf2 20 MIM units). OTA1 carries about 90 uA and OTA2 36 uA, and each OTA is budgeted in both phases.
+     - stability1 and stability2, worst of phi1 and phi2 and of both output levels, with the arrays present, at every corner.
+   * - The comparator strobed on phi1, the edge on which the reference capacitors return to vmid and kick it by about 0.25 V for 20 ns. The ideal loop with that hysteresis has 48 to 80 uV of in-band noise while every mean row stays green.
+     - serious
+     - The comparator is clocked by phi2's falling edge and decides inside the non-overlap gap. An SR latch holds the decision.
+     - modulator.wrong_decisions, held to 0 at every corner. The planted fault that moves the strobe back to phi1 is not built yet and stands on the pending list.
+   * - A reversal from plus to minus full scale drove u1 to 5.5 units, so vout1 left the 0.95 to 1.3 V window at ss_cold with Cf1 of 28 units.
+     - serious
+     - Cf1 is 40 MOS units (about 41 pF, 34 mV per unit of u1 with high MIM capacitance), and Cin2 is 4 units to keep c at 0.5.
+     - The steps bench (below) at every corner, and the ideal-loop tests of the step sequence.
+   * - The rows called extracted could not see the drawn core, because the decks would have included integrator1 as SPICE.
+     - serious
+     - integrator1 is a listed cell of the configuration from the first landing. Its layout key is added when it is drawn.
+     - Not covered yet. The layout, its DRC and LVS and integrator1.wiring_fF stand on the pending list.
+   * - An OTA1 offset of 4 mV is 1.8% FS after the noise gain of 2.25, and no mismatch reached the mean-error rows.
+     - serious
+     - A short bench of integrator1 alone, 30 mismatch samples, held at 3 sigma within 0.9% FS.
+     - Not built yet; it stands on the pending list.
+   * - A stalled clock generator or stuck reset leaves vout1 at vcap, inside the window, so settle_cycles printed 0.
+     - serious
+     - settle_cycles is 48 unless every cycle has its phi1 pulse and the weighted mean of cycles 9 to 48 follows the input within 3% FS.
+     - The startup bench. The planted faults of a stalled clock and a stuck reset are not built yet and stand on the pending list.
+   * - The state ranges were worked with c = 0.5 while the unit counts gave 0.536.
+     - minor
+     - The unit counts give c = 0.5 exactly.
+     - The pytest that runs the ideal loop with c from the unit counts in the netlists, and the vout2 extremes of the modulator bench.
+   * - OTA1's input pair could not keep its source at 1.30 V at ss_cold with its gate at 0.25 V.
+     - minor
+     - The pair's source is budgeted near 1.41 V and the tail is sized for 0.1 V of saturation voltage.
+     - stability1.tail_margin_mv at every corner.
+   * - The CI time table left out fault reruns, the drawn core and the start-up length.
+     - minor
+     - The table counts them, and CI prints the CPU time of every bench.
+     - .ci/run prints each bench's CPU time from the signoff logs.

@@ -1,0 +1,12 @@
+from .waveform import read_wrdata
+from .edges import crossings, sample
+from .bitstream import (
+    strobe_bits,
+    weighted_mean,
+    mean_error_pct,
+    wrong_decisions,
+)
+from .noise import ktc_variance, in_band, integrate_density, rss
+from .spectrum import sndr
+from .loop import ideal_loop
+from .netlist import read_netlist, unit_counts, loop_coefficient

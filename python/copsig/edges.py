@@ -1,0 +1,26 @@
+import numpy as np
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    before, after = value[:-1], value[1:]
+    if rising:
+        index = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        index = np.nonzero((before > level) & (after <= level))[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, value, at):
+    """Value at the given times, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise ValueError(
+            f"sample times {at.min():.4g} to {at.max():.4g} s fall outside "
+            f"the record {time[0]:.4g} to {time[-1]:.4g} s"
+        )
+    return np.interp(at, time, value)
