@@ -3,36 +3,25 @@ from pathlib import Path
 
 import numpy as np
 
-from copsig import (crossings, mean_error_pct, read_wrdata, sample, strobe_bits,
+from copsig import (Clock, crossings, mean_error_pct, read_wrdata, sample, strobe_bits,
                     weighted_mean, wrong_decisions)
 
-PERIOD = 1 / 512e3
-FIRST_EDGE = PERIOD / 2
-RESET_CYCLES = 4
+CLOCK = Clock(reset_edges=4)
 CYCLES = 200
 MEASURED = (9, 200)
 IBIAS = 5e-6
 SKEW = 3e-9
 
 
-def cycle_start(n):
-    return FIRST_EDGE + (RESET_CYCLES + n) * PERIOD
-
-
 def strobe_times(time, strobe, vdd):
     edges = crossings(time, strobe, vdd / 2, rising=True)
     times = []
-    for n in range(1, CYCLES + 1):
-        near = edges[np.abs(edges - cycle_start(n)) < PERIOD / 4]
+    for start in CLOCK.starts(1, CYCLES):
+        near = edges[np.abs(edges - start) < CLOCK.period / 4]
         if near.size != 1:
-            raise SystemExit(f"cycle {n}: {near.size} strobe edges near the clock edge")
+            raise SystemExit(f"{near.size} strobe edges near the clock edge at {start:.4g} s")
         times.append(near[0])
     return np.array(times)
-
-
-def window(time, value, first, last):
-    inside = (time >= cycle_start(first)) & (time < cycle_start(last + 1))
-    return time[inside], value[inside]
 
 
 def select_changes(time, phi2d, selects, vdd):
@@ -57,19 +46,18 @@ def main():
     time = wave["time"]
 
     strobes = strobe_times(time, wave["v(xdut.strobe)"], vdd)
-    starts = np.array([cycle_start(n) for n in range(1, CYCLES + 1)])
-    bits = strobe_bits(time, wave["v(bit)"], starts + 0.75 * PERIOD, vdd)
+    bits = strobe_bits(time, wave["v(bit)"], CLOCK.starts(1, CYCLES) + 0.75 * CLOCK.period, vdd)
     mean = weighted_mean(bits)
 
     vmid = sample(time, wave["v(vmid)"], strobes - 1e-9)
     wrong = wrong_decisions(bits, time, wave["v(xdut.vout2)"], vmid, strobes)
 
-    span, current = window(time, -wave["i(vsup)"], *MEASURED)
+    span, current = CLOCK.window(time, -wave["i(vsup)"], *MEASURED)
     supply = np.trapezoid(current, span) / (span[-1] - span[0])
     power = vdd * (supply + IBIAS)
 
-    _, vout1 = window(time, wave["v(xdut.vout1)"], *MEASURED)
-    _, vout2 = window(time, wave["v(xdut.vout2)"], *MEASURED)
+    _, vout1 = CLOCK.window(time, wave["v(xdut.vout1)"], *MEASURED)
+    _, vout2 = CLOCK.window(time, wave["v(xdut.vout2)"], *MEASURED)
     changes = select_changes(time, wave["v(xdut.phi2d)"],
                              [wave["v(xdut.selp)"], wave["v(xdut.seln)"]], vdd)
 

@@ -35,14 +35,14 @@ T {non-overlap gate, held off until the other delayed phase has fallen} 40 235 0
 C {sky130_stdcells/inv_2.sym} 300 200 0 0 {name=xph1_a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l8 sig_type=std_logic lab=on1}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l9 sig_type=std_logic lab=on1_n}
-C {sky130_stdcells/inv_4.sym} 500 200 0 0 {name=xph1_o VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_8.sym} 500 200 0 0 {name=xph1_o VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l10 sig_type=std_logic lab=on1_n}
 C {devices/lab_pin.sym} 540 200 0 1 {name=l11 sig_type=std_logic lab=phi1}
-T {1 pF load} 440 235 0 0 0.2 0.2 {}
+T {clock inverters, balanced edges keep each complementary pair crossing together} 440 235 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 500 300 0 0 {name=xph1_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l12 sig_type=std_logic lab=on1_n}
 C {devices/lab_pin.sym} 540 300 0 1 {name=l13 sig_type=std_logic lab=on1_p}
-C {sky130_stdcells/inv_4.sym} 700 300 0 0 {name=xph1_bo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_8.sym} 700 300 0 0 {name=xph1_bo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 660 300 0 0 {name=l14 sig_type=std_logic lab=on1_p}
 C {devices/lab_pin.sym} 740 300 0 1 {name=l15 sig_type=std_logic lab=phi1b}
 C {sky130_fd_pr/pfet_01v8.sym} 100 420 0 0 {name=Mpext1_1 W=0.84 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -71,13 +71,13 @@ C {devices/lab_pin.sym} 40 520 0 0 {name=l32 sig_type=std_logic lab=on1}
 C {devices/lab_pin.sym} 40 560 0 0 {name=l33 sig_type=std_logic lab=ext1}
 C {devices/lab_pin.sym} 160 540 0 1 {name=l34 sig_type=std_logic lab=dn1}
 T {rises with the phase, falls after the extension} 40 575 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 300 540 0 0 {name=xdl1_o VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_8.sym} 300 540 0 0 {name=xdl1_o VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 260 540 0 0 {name=l35 sig_type=std_logic lab=dn1}
 C {devices/lab_pin.sym} 340 540 0 1 {name=l36 sig_type=std_logic lab=phi1d}
 C {sky130_stdcells/inv_2.sym} 300 640 0 0 {name=xdl1_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 260 640 0 0 {name=l37 sig_type=std_logic lab=dn1}
 C {devices/lab_pin.sym} 340 640 0 1 {name=l38 sig_type=std_logic lab=dp1}
-C {sky130_stdcells/inv_4.sym} 500 640 0 0 {name=xdl1_bo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_8.sym} 500 640 0 0 {name=xdl1_bo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 460 640 0 0 {name=l39 sig_type=std_logic lab=dp1}
 C {devices/lab_pin.sym} 540 640 0 1 {name=l40 sig_type=std_logic lab=phi1db}
 C {sky130_fd_pr/pfet_01v8.sym} 100 760 0 0 {name=Mpfb1_1 W=0.84 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -109,13 +109,13 @@ C {devices/lab_pin.sym} 160 900 0 1 {name=l59 sig_type=std_logic lab=on2}
 C {sky130_stdcells/inv_2.sym} 300 900 0 0 {name=xph2_a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 260 900 0 0 {name=l60 sig_type=std_logic lab=on2}
 C {devices/lab_pin.sym} 340 900 0 1 {name=l61 sig_type=std_logic lab=on2_n}
-C {sky130_stdcells/inv_4.sym} 500 900 0 0 {name=xph2_o VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_8.sym} 500 900 0 0 {name=xph2_o VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 460 900 0 0 {name=l62 sig_type=std_logic lab=on2_n}
 C {devices/lab_pin.sym} 540 900 0 1 {name=l63 sig_type=std_logic lab=phi2}
 C {sky130_stdcells/inv_2.sym} 500 1000 0 0 {name=xph2_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 460 1000 0 0 {name=l64 sig_type=std_logic lab=on2_n}
 C {devices/lab_pin.sym} 540 1000 0 1 {name=l65 sig_type=std_logic lab=on2_p}
-C {sky130_stdcells/inv_4.sym} 700 1000 0 0 {name=xph2_bo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_8.sym} 700 1000 0 0 {name=xph2_bo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 660 1000 0 0 {name=l66 sig_type=std_logic lab=on2_p}
 C {devices/lab_pin.sym} 740 1000 0 1 {name=l67 sig_type=std_logic lab=phi2b}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1120 0 0 {name=Mpext2_1 W=0.84 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -142,13 +142,13 @@ C {sky130_stdcells/nor2_1.sym} 100 1240 0 0 {name=xdl2 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 40 1220 0 0 {name=l84 sig_type=std_logic lab=on2}
 C {devices/lab_pin.sym} 40 1260 0 0 {name=l85 sig_type=std_logic lab=ext2}
 C {devices/lab_pin.sym} 160 1240 0 1 {name=l86 sig_type=std_logic lab=dn2}
-C {sky130_stdcells/inv_4.sym} 300 1240 0 0 {name=xdl2_o VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_8.sym} 300 1240 0 0 {name=xdl2_o VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 260 1240 0 0 {name=l87 sig_type=std_logic lab=dn2}
 C {devices/lab_pin.sym} 340 1240 0 1 {name=l88 sig_type=std_logic lab=phi2d}
 C {sky130_stdcells/inv_2.sym} 300 1340 0 0 {name=xdl2_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 260 1340 0 0 {name=l89 sig_type=std_logic lab=dn2}
 C {devices/lab_pin.sym} 340 1340 0 1 {name=l90 sig_type=std_logic lab=dp2}
-C {sky130_stdcells/inv_4.sym} 500 1340 0 0 {name=xdl2_bo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_8.sym} 500 1340 0 0 {name=xdl2_bo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 460 1340 0 0 {name=l91 sig_type=std_logic lab=dp2}
 C {devices/lab_pin.sym} 540 1340 0 1 {name=l92 sig_type=std_logic lab=phi2db}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1460 0 0 {name=Mpfb2_1 W=0.84 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

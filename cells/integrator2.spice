@@ -5,7 +5,10 @@
 
 xota vdd vss vg sum2 vout2 vbp vbpc vbn vbnc ota2
 * Cr2's top plate and Cin2's channels share the right plate cin2_ch
-xmim cin2_ch crb sum2 vout2 vss mim_array2
+xmim cin2_ch crb sum2 vout2 cl2 vss mim_array2
+
+* Cl2 loads vout2 in phi1 only, when Cf2 alone closes the loop and OTA2 runs fastest
+xsl vout2 cl2 phi1 phi1b vdd vss tg_m
 
 * Cin2 gate: vout1 on phi1d, vcap on phi2d, so its C(V) cancels against Cf1's
 xsg_in vout1 cin2_g phi1d phi1db vdd vss tg_l

@@ -8,7 +8,8 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=cr2_t}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=cr2_b}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=cf2_t}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=cf2_b}
-C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=cl2_t}
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CR1 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=cr2_t}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=cr2_b}
@@ -75,11 +76,48 @@ C {devices/lab_pin.sym} 280 390 0 1 {name=l42 lab=cf2_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 360 0 0 {name=CF20 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l43 lab=cf2_t}
 C {devices/lab_pin.sym} 420 390 0 1 {name=l44 lab=cf2_b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 360 0 0 {name=CD1 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 330 0 1 {name=l45 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 360 0 0 {name=CL1 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 330 0 1 {name=l45 lab=cl2_t}
 C {devices/lab_pin.sym} 560 390 0 1 {name=l46 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 360 0 0 {name=CD2 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 330 0 1 {name=l47 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 360 0 0 {name=CL2 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 330 0 1 {name=l47 lab=cl2_t}
 C {devices/lab_pin.sym} 700 390 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=CL3 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 450 0 1 {name=l49 lab=cl2_t}
+C {devices/lab_pin.sym} 0 510 0 1 {name=l50 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 480 0 0 {name=CL4 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 450 0 1 {name=l51 lab=cl2_t}
+C {devices/lab_pin.sym} 140 510 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 480 0 0 {name=CL5 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 450 0 1 {name=l53 lab=cl2_t}
+C {devices/lab_pin.sym} 280 510 0 1 {name=l54 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 480 0 0 {name=CL6 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 450 0 1 {name=l55 lab=cl2_t}
+C {devices/lab_pin.sym} 420 510 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 480 0 0 {name=CL7 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 450 0 1 {name=l57 lab=cl2_t}
+C {devices/lab_pin.sym} 560 510 0 1 {name=l58 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 480 0 0 {name=CL8 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 450 0 1 {name=l59 lab=cl2_t}
+C {devices/lab_pin.sym} 700 510 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CL9 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 570 0 1 {name=l61 lab=cl2_t}
+C {devices/lab_pin.sym} 0 630 0 1 {name=l62 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 600 0 0 {name=CL10 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 570 0 1 {name=l63 lab=cl2_t}
+C {devices/lab_pin.sym} 140 630 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 600 0 0 {name=CD1 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 570 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 280 630 0 1 {name=l66 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 600 0 0 {name=CD2 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l68 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 600 0 0 {name=CD3 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 570 0 1 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 560 630 0 1 {name=l70 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=CD4 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 570 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 700 630 0 1 {name=l72 lab=vss}
 T {the same 0.15 pF unit as Cr1, so c = 0.5 by unit counts; Cr2 2 units and Cf2 20 units make one unit of u2 50 mV} 0 -160 0 0 0.25 0.25 {}
-T {grid: D F F F F F / F F F R F F / F F R F F F / F F F F F D, Cr2 at the centre} 0 -130 0 0 0.25 0.25 {}
+T {Cl2, 10 units, loads vout2 in phi1 only, when Cf2 alone closes OTA2's loop and its crossing would pass the folding poles} 0 -130 0 0 0.25 0.25 {}
+T {grid: D F L F L D / F F L F F F / L F F R F L / L F R F F L / F F F L F F / D L F L F D, Cr2 at the centre} 0 -100 0 0 0.25 0.25 {}

@@ -13,18 +13,18 @@ C {devices/ipin.sym} -600 -450 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -600 -420 0 0 {name=p7 lab=vbpc}
 C {devices/ipin.sym} -600 -390 0 0 {name=p8 lab=vbn}
 C {devices/ipin.sym} -600 -360 0 0 {name=p9 lab=vbnc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MTAIL W=72 L=2 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MTAIL W=68 L=2 nf=17 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=cs}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {18 vbp units, 90 uA} -60 60 0 0 0.2 0.2 {}
+T {17 vbp units, 85 uA, leaves 7.5 uA per output branch} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINP W=520 L=2 nf=26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=cs}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=fa}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=cs}
-T {1040 um2 for flicker noise, weak inversion} 360 60 0 0 0.2 0.2 {}
+T {1040 um2 each for flicker noise, moderate inversion} 360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MINN W=520 L=2 nf=26 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=cs}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=inn}
@@ -48,20 +48,20 @@ C {devices/lab_pin.sym} 440 230 0 1 {name=l21 lab=mir}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l22 lab=vbnc}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l23 lab=fa}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l24 lab=vss}
-T {5 uA, wide for a low saturation voltage} 360 320 0 0 0.2 0.2 {}
+T {7.5 uA below the vbnc diode density, keeps the sinks out of triode} 360 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MCASNB W=20 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l25 lab=out}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l26 lab=vbnc}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l27 lab=fb}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l28 lab=vss}
 T {matched to MCASNA} 780 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 260 0 0 {name=MTOPA W=60 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 260 0 0 {name=MTOPA W=40 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 lab=mir}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l31 lab=pa}
 C {devices/lab_pin.sym} 1280 260 0 1 {name=l32 lab=vdd}
-T {low saturation voltage for 1.30 V out at 1.62 V} 1200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MTOPB W=60 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {regular vt so its vsg clears the mirror cascode, L=2 for output resistance} 1200 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MTOPB W=40 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l34 lab=mir}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l35 lab=pb}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 440 490 0 1 {name=l37 lab=pa}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l38 lab=vbpc}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l39 lab=mir}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l40 lab=vdd}
-T {5 uA, wide for 1.30 V out at 1.62 V} 360 580 0 0 0.2 0.2 {}
+T {low density for the 0.32 V left at 1.30 V out and 1.62 V} 360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 520 0 0 {name=MCASPB W=60 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 490 0 1 {name=l41 lab=pb}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l42 lab=vbpc}

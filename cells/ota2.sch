@@ -13,31 +13,31 @@ C {devices/ipin.sym} -600 -450 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -600 -420 0 0 {name=p7 lab=vbpc}
 C {devices/ipin.sym} -600 -390 0 0 {name=p8 lab=vbn}
 C {devices/ipin.sym} -600 -360 0 0 {name=p9 lab=vbnc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MTAIL W=32 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MTAIL W=24 L=2 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=cs}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {8 vbp units, 40 uA} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINP W=200 L=2 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {6 vbp units, 30 uA} -60 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINP W=120 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=cs}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=fa}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=cs}
-T {weak inversion for gm at 20 uA} 360 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MINN W=200 L=2 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 120 for gm in weak inversion, small area for the summing-node load} 360 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MINN W=120 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=cs}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=fb}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=cs}
 T {matched to MINP, own n-well on cs} 780 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MSINKA W=10 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MSINKA W=8 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=fa}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-T {5 vbn units, 25 uA} 1200 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MSINKB W=10 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+T {4 vbn units, 20 uA, leaves 5 uA per output branch} 1200 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MSINKB W=8 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=fb}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=vss}
@@ -48,20 +48,20 @@ C {devices/lab_pin.sym} 440 230 0 1 {name=l21 lab=mir}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l22 lab=vbnc}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l23 lab=fa}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l24 lab=vss}
-T {1 vbnc unit, 5 uA} 360 320 0 0 0.2 0.2 {}
+T {5 uA at the vbnc diode density, small for the folding-node pole} 360 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MCASNB W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l25 lab=out}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l26 lab=vbnc}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l27 lab=fb}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l28 lab=vss}
 T {matched to MCASNA} 780 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 260 0 0 {name=MTOPA W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 260 0 0 {name=MTOPA W=20 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 lab=mir}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l31 lab=pa}
 C {devices/lab_pin.sym} 1280 260 0 1 {name=l32 lab=vdd}
-T {same density as ota1, shares vbpc} 1200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MTOPB W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {regular vt so its vsg clears the mirror cascode, L=1 for the mirror pole} 1200 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MTOPB W=20 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l34 lab=mir}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l35 lab=pb}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 440 490 0 1 {name=l37 lab=pa}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l38 lab=vbpc}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l39 lab=mir}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l40 lab=vdd}
-T {1 vbpc unit, 5 uA} 360 580 0 0 0.2 0.2 {}
+T {matches the vbpc diode density} 360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 520 0 0 {name=MCASPB W=20 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 490 0 1 {name=l41 lab=pb}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l42 lab=vbpc}

@@ -9,4 +9,5 @@ from .bitstream import (
 from .noise import ktc_variance, in_band, integrate_density, rss
 from .spectrum import sndr
 from .loop import ideal_loop
+from .clock import Clock
 from .netlist import read_netlist, unit_counts, loop_coefficient

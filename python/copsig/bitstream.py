@@ -18,14 +18,14 @@ def triangle_weights(length=WINDOW):
     return weights / weights.sum()
 
 
-def weighted_mean(bits):
-    """Triangular-weighted mean of cycles 9 to 200 of a bitstream."""
+def weighted_mean(bits, discard=DISCARD, window=WINDOW):
+    """Triangular-weighted mean of a bitstream, cycles 9 to 200 by default."""
     bits = np.asarray(bits, dtype=float)
-    if bits.size < DISCARD + WINDOW:
+    if bits.size < discard + window:
         raise ValueError(
-            f"bitstream has {bits.size} cycles, needs at least {DISCARD + WINDOW}"
+            f"bitstream has {bits.size} cycles, needs at least {discard + window}"
         )
-    return float(np.dot(triangle_weights(), bits[DISCARD : DISCARD + WINDOW]))
+    return float(np.dot(triangle_weights(window), bits[discard : discard + window]))
 
 
 def mean_error_pct(mean, xin, gain=NOMINAL_GAIN):

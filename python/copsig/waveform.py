@@ -7,7 +7,7 @@ class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path, required=()):
+def read_wrdata(path, required=(), scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of numpy arrays keyed by vector name, the scale first.
@@ -20,8 +20,8 @@ def read_wrdata(path, required=()):
     if not lines:
         raise WaveformError(f"{path}: empty file")
     names, rows = lines[0], lines[1:]
-    if names[0] != "time":
-        raise WaveformError(f"{path}: first vector is {names[0]!r}, expected 'time'")
+    if names[0] != scale:
+        raise WaveformError(f"{path}: first vector is {names[0]!r}, expected {scale!r}")
     if not rows:
         raise WaveformError(f"{path}: no data rows")
 
@@ -37,7 +37,7 @@ def read_wrdata(path, required=()):
             raise WaveformError(f"{path}: row {index + 2} is not numeric") from None
 
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time is not increasing")
+        raise WaveformError(f"{path}: {scale} is not increasing")
 
     vectors = {name: data[:, column] for column, name in enumerate(names)}
     missing = [name for name in required if name not in vectors]
