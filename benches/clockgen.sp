@@ -27,7 +27,7 @@ crst rsto 0 2p
 crstb rstob 0 2p
 
 .control
-tran 20p 6.05u 0 50p
+tran 0.1n 6.05u 0 0.25n
 
 let half = v(vdd)[0] / 2
 let tstart = 100n + 1953.125n

@@ -48,7 +48,7 @@ lhold lx sum1 1e12
 xcaps cs_t 0 cr_t 0 0 mim_array1
 vcs cs_t 0 dc 0 ac 1
 vcr cr_t 0 dc 0 ac 1
-xcaps2 cr2_t 0 0 0 0 mim_array2
+xcaps2 cr2_t 0 0 0 0 0 mim_array2
 vcr2 cr2_t 0 dc 0 ac 1
 xgates gate_f 0 gate_i cin2_chx 0 mos_array1
 vgate_f gate_f 0 dc {vcap} 

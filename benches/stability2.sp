@@ -44,7 +44,9 @@ xbias vdd vss ibias vbp vbpc vbn vbnc bias
 
 * second integrator
 xota vdd vss vg sum2 amp vbp vbpc vbn vbnc ota2
-xmim cin2_ch crb sum2 net vss mim_array2
+xmim cin2_ch crb sum2 net cl2 vss mim_array2
+* Cl2 on vout2 through its switch, closed in phi1 only
+xsl net cl2 phi1 phi1b vdd vss tg_m
 xmos vout1 vg cin2_g cin2_ch vss mos_array1
 xsg_in vout1 cin2_g phi1 phi1b vdd vss tg_l
 xsg_cap vcap cin2_g phi2 phi2b vdd vss tg_l
@@ -70,8 +72,8 @@ vhold hold sum2 {level - vg}
 .ends loop2
 
 * each case twice: voltage injected in series (v copy), current into the OTA side (i copy)
-xv_p1lo ampv_p1lo netv_p1lo vdd vss loop2 p1=1 level={vdd / 2 - 0.3}
-xi_p1lo ampi_p1lo neti_p1lo vdd vss loop2 p1=1 level={vdd / 2 - 0.3}
+xv_p1lo ampv_p1lo netv_p1lo vdd vss loop2 p1=1 level={vdd / 2 - 0.225}
+xi_p1lo ampi_p1lo neti_p1lo vdd vss loop2 p1=1 level={vdd / 2 - 0.225}
 vinjv_p1lo netv_p1lo ampv_p1lo dc 0 ac 1
 vinji_p1lo neti_p1lo ampi_p1lo dc 0
 iinji_p1lo 0 ampi_p1lo dc 0 ac 1
@@ -82,14 +84,14 @@ vinjv_p1mid netv_p1mid ampv_p1mid dc 0 ac 1
 vinji_p1mid neti_p1mid ampi_p1mid dc 0
 iinji_p1mid 0 ampi_p1mid dc 0 ac 1
 
-xv_p1hi ampv_p1hi netv_p1hi vdd vss loop2 p1=1 level={vdd / 2 + 0.3}
-xi_p1hi ampi_p1hi neti_p1hi vdd vss loop2 p1=1 level={vdd / 2 + 0.3}
+xv_p1hi ampv_p1hi netv_p1hi vdd vss loop2 p1=1 level={vdd / 2 + 0.225}
+xi_p1hi ampi_p1hi neti_p1hi vdd vss loop2 p1=1 level={vdd / 2 + 0.225}
 vinjv_p1hi netv_p1hi ampv_p1hi dc 0 ac 1
 vinji_p1hi neti_p1hi ampi_p1hi dc 0
 iinji_p1hi 0 ampi_p1hi dc 0 ac 1
 
-xv_p2lo ampv_p2lo netv_p2lo vdd vss loop2 p1=0 level={vdd / 2 - 0.3}
-xi_p2lo ampi_p2lo neti_p2lo vdd vss loop2 p1=0 level={vdd / 2 - 0.3}
+xv_p2lo ampv_p2lo netv_p2lo vdd vss loop2 p1=0 level={vdd / 2 - 0.225}
+xi_p2lo ampi_p2lo neti_p2lo vdd vss loop2 p1=0 level={vdd / 2 - 0.225}
 vinjv_p2lo netv_p2lo ampv_p2lo dc 0 ac 1
 vinji_p2lo neti_p2lo ampi_p2lo dc 0
 iinji_p2lo 0 ampi_p2lo dc 0 ac 1
@@ -100,8 +102,8 @@ vinjv_p2mid netv_p2mid ampv_p2mid dc 0 ac 1
 vinji_p2mid neti_p2mid ampi_p2mid dc 0
 iinji_p2mid 0 ampi_p2mid dc 0 ac 1
 
-xv_p2hi ampv_p2hi netv_p2hi vdd vss loop2 p1=0 level={vdd / 2 + 0.3}
-xi_p2hi ampi_p2hi neti_p2hi vdd vss loop2 p1=0 level={vdd / 2 + 0.3}
+xv_p2hi ampv_p2hi netv_p2hi vdd vss loop2 p1=0 level={vdd / 2 + 0.225}
+xi_p2hi ampi_p2hi neti_p2hi vdd vss loop2 p1=0 level={vdd / 2 + 0.225}
 vinjv_p2hi netv_p2hi ampv_p2hi dc 0 ac 1
 vinji_p2hi neti_p2hi ampi_p2hi dc 0
 iinji_p2hi 0 ampi_p2hi dc 0 ac 1

@@ -46,40 +46,40 @@ C {devices/lab_pin.sym} 400 260 0 0 {name=l21 lab=vbp}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l23 lab=vdd}
 T {vbp unit, 5 uA} 360 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 260 0 0 {name=MNCSRC W=4 L=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 260 0 0 {name=MNCSRC W=2 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l26 lab=vbnc}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l27 lab=vdd}
 T {about 2 uA for the vbnc stack} 780 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MNCDIODE W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MNCDIODE W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l28 lab=vbnc}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l29 lab=vbnc}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l30 lab=nb}
 C {devices/lab_pin.sym} 1280 260 0 1 {name=l31 lab=vss}
 T {cascode density at 2 uA} 1200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MNCBOT W=1 L=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MNCBOT W=1 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l32 lab=nb}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l33 lab=vbnc}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l35 lab=vss}
 T {sets the folding-node level} -60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=MPCSINK W=2 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=MPCSINK W=1 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 490 0 1 {name=l36 lab=vbpc}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l37 lab=vbn}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l39 lab=vss}
 T {about 2 uA for the vbpc stack} 360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 520 0 0 {name=MPCDIODE W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 520 0 0 {name=MPCDIODE W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 490 0 1 {name=l40 lab=pt}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l41 lab=vbpc}
 C {devices/lab_pin.sym} 860 550 0 1 {name=l42 lab=vbpc}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l43 lab=vdd}
 T {cascode density at 2 uA} 780 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 520 0 0 {name=MPCTOP W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 520 0 0 {name=MPCTOP W=2 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 490 0 1 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1240 520 0 0 {name=l45 lab=vbpc}
 C {devices/lab_pin.sym} 1280 550 0 1 {name=l46 lab=pt}
 C {devices/lab_pin.sym} 1280 520 0 1 {name=l47 lab=vdd}
-T {sets the mirror drain level below vdd} 1200 580 0 0 0.2 0.2 {}
+T {sets the mirror drain level below vdd, about 0.8 uA} 1200 580 0 0 0.2 0.2 {}
 T {mirrors ibias only} -600 -700 0 0 0.3 0.3 {}

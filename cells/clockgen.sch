@@ -5,20 +5,20 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 30 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=clk}
-C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=rst}
-C {devices/opin.sym} -400 120 0 0 {name=p5 lab=phi1}
-C {devices/opin.sym} -400 150 0 0 {name=p6 lab=phi1b}
-C {devices/opin.sym} -400 180 0 0 {name=p7 lab=phi1d}
-C {devices/opin.sym} -400 210 0 0 {name=p8 lab=phi1db}
-C {devices/opin.sym} -400 240 0 0 {name=p9 lab=phi2}
-C {devices/opin.sym} -400 270 0 0 {name=p10 lab=phi2b}
-C {devices/opin.sym} -400 300 0 0 {name=p11 lab=phi2d}
-C {devices/opin.sym} -400 330 0 0 {name=p12 lab=phi2db}
-C {devices/opin.sym} -400 360 0 0 {name=p13 lab=strobe}
-C {devices/opin.sym} -400 390 0 0 {name=p14 lab=rsto}
-C {devices/opin.sym} -400 420 0 0 {name=p15 lab=rstob}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=clk}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=rst}
+C {devices/opin.sym} -400 160 0 0 {name=p5 lab=phi1}
+C {devices/opin.sym} -400 200 0 0 {name=p6 lab=phi1b}
+C {devices/opin.sym} -400 240 0 0 {name=p7 lab=phi1d}
+C {devices/opin.sym} -400 280 0 0 {name=p8 lab=phi1db}
+C {devices/opin.sym} -400 320 0 0 {name=p9 lab=phi2}
+C {devices/opin.sym} -400 360 0 0 {name=p10 lab=phi2b}
+C {devices/opin.sym} -400 400 0 0 {name=p11 lab=phi2d}
+C {devices/opin.sym} -400 440 0 0 {name=p12 lab=phi2db}
+C {devices/opin.sym} -400 480 0 0 {name=p13 lab=strobe}
+C {devices/opin.sym} -400 520 0 0 {name=p14 lab=rsto}
+C {devices/opin.sym} -400 560 0 0 {name=p15 lab=rstob}
 T {input clock split} 0 -80 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 100 0 0 0 {name=xin1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l1 sig_type=std_logic lab=clk}

@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 30 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=d}
-C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=phi2d}
-C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=phi2db}
-C {devices/opin.sym} -400 150 0 0 {name=p6 lab=selp}
-C {devices/opin.sym} -400 180 0 0 {name=p7 lab=selpb}
-C {devices/opin.sym} -400 210 0 0 {name=p8 lab=seln}
-C {devices/opin.sym} -400 240 0 0 {name=p9 lab=selnb}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=d}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=phi2d}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=phi2db}
+C {devices/opin.sym} -400 200 0 0 {name=p6 lab=selp}
+C {devices/opin.sym} -400 240 0 0 {name=p7 lab=selpb}
+C {devices/opin.sym} -400 280 0 0 {name=p8 lab=seln}
+C {devices/opin.sym} -400 320 0 0 {name=p9 lab=selnb}
 T {decision latch, transparent while phi2d is low} 0 -80 0 0 0.3 0.3 {}
 C {sky130_stdcells/dlxbn_1.sym} 100 0 0 0 {name=xlat VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 10 -10 0 0 {name=l1 sig_type=std_logic lab=d}

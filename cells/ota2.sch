@@ -36,32 +36,32 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=fa}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-T {4 vbn units, 20 uA, leaves 5 uA per output branch} 1200 60 0 0 0.2 0.2 {}
+T {4 vbn units, 20 uA, leaves about 5 uA per output branch} 1200 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MSINKB W=8 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=fb}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
 T {matched to MSINKA} -60 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MCASNA W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MCASNA W=20 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l21 lab=mir}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l22 lab=vbnc}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l23 lab=fa}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l24 lab=vss}
-T {5 uA at the vbnc diode density, small for the folding-node pole} 360 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MCASNB W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {about 5 uA, L=2 for output resistance} 360 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MCASNB W=20 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l25 lab=out}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l26 lab=vbnc}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l27 lab=fb}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l28 lab=vss}
 T {matched to MCASNA} 780 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 260 0 0 {name=MTOPA W=20 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 260 0 0 {name=MTOPA W=40 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 lab=mir}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l31 lab=pa}
 C {devices/lab_pin.sym} 1280 260 0 1 {name=l32 lab=vdd}
-T {regular vt so its vsg clears the mirror cascode, L=1 for the mirror pole} 1200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MTOPB W=20 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {regular vt so its vsg clears the mirror cascode, L=2 for output resistance} 1200 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MTOPB W=40 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l34 lab=mir}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l35 lab=pb}
