@@ -1,0 +1,54 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that the design now carries. Figures are schematic simulations from the named bench.
+
+Full-scale reversal overran the first integrator's window
+----------------------------------------------------------
+
+With 0.25 pF MIM units (Cr1 Vr = 1.25 pC) the ideal loop, with u2 clipped at OTA2's swing of about 7 units at 1.62 V, drives u1 to 7.0 units after a reversal from minus to plus full scale (plus 10 cycles, minus 20, plus 20). That is 1.36 V at ss_cold, where high MIM capacitance makes one unit 34 mV. The worst step pattern between dc levels within full scale reaches 7.8 units, and without the clip the loop winds u1 up past 10 units, so the clip is part of the design. The cause is that a second-order single-bit loop at 0.8 of the reference sits near its overload edge. The MIM unit was cut to 0.15 pF (8.5 by 8.5 um), so that one unit of u1 is 0.75 pC and the 0.35 V window holds 8.3 units at ss_cold. Cf1 keeps its 40 MOS units. The cost is kT/C noise, which rises to about 5.2 uV for Cs and 5.8 uV for Cr1 (noise bench, tt). The steps bench holds vout1 within 0.95 to 1.3 V through that sequence at every corner, and a pytest runs the same sequence on the ideal loop.
+
+OTA1's folding sinks dominated the in-band noise
+------------------------------------------------
+
+The first OTA1 had nfet_01v8 sinks of 20/2 (40 um2). Their 1/f noise gave 18.7 uV of the 21.6 uV estimate at tt (noise bench), against the specification's 20 uV. Each sink is now a stack of three 70/2 devices built from the 2/2 bias unit (420 um2 per side), and OTA1's in-band part fell to 6.7 uV at tt.
+
+A long single sink device did not mirror the bias unit
+------------------------------------------------------
+
+A sink drawn as one 62/6 device carried 65 uA where 52 uA was meant, because the current per square of a sky130 nfet changes with its length. The sinks are drawn as series stacks of the 2/2 unit that vbn is defined for, so they keep its threshold.
+
+OTA1 fell short of 5 MHz in phi1 at ff_hot
+------------------------------------------
+
+OTA1's output branches carried the difference of the sink current and half the tail current, 7 uA of about 50. At ff_hot the vbp and vbn units track apart, the branch fell to 3.7 uA, and the folding pole dropped, so the phi1 unity gain was 4.53 MHz (stability1). The branch is now about 19% of the sink current (9.8 uA of 52 at tt) and the pair is 780/1.5, which gives 5.05 MHz there.
+
+OTA2's phi1 phase margin was 36 to 45 degrees
+---------------------------------------------
+
+In phi1 only Cf2 closes OTA2's loop, with a feedback factor near 0.89 and under 1 pF of load, so the loop crossed at 34 to 51 MHz, above the mirror and folding poles. A permanent output capacitor would have cost phi2 the same factor in bandwidth. Cl2, 10 MIM units on a phi1 switch, now loads vout2 in phi1 only.
+
+Low-Vt top mirror in triode at ff_hot
+-------------------------------------
+
+With pfet_01v8_lvt on top of the OTAs' output branches the mirror gave so little Vsg at ff_hot (0.26 V) that the mirror-side PMOS cascode went into triode (85 mV Vsd). The top devices are regular-Vt pfet_01v8.
+
+Noise bench settled on a false operating point
+----------------------------------------------
+
+A capacitor plate that was left floating in the noise bench made ngspice's operating point fail. ngspice then fell back to a transient operating point without an error, in which the dc-holding inductor was no short, and OTA1 sat at 0.09 V. Every plate is now tied and the deck prints vout1 and the summing node at the operating point.
+
+Comparator decisions near threshold at the default tolerance
+------------------------------------------------------------
+
+At ngspice's default reltol the simulated StrongARM latch resolved inputs of about 2.8 mV the wrong way, a false dead zone of the simulation. The comparator bench runs at reltol = 1e-4, where the flip lands where the input steps. The modulator bench keeps the default tolerance and its wrong_decisions figure leaves out cycles within 5 mV of the threshold.
+
+StrongARM outputs loaded by the SR latch's state
+------------------------------------------------
+
+With the NAND SR latch on the StrongARM's outputs, the load each side saw depended on the stored state, which skewed the decision. Two inverters per side now sit between them.
+
+Kit delay cells too short for the delayed phases
+-----------------------------------------------
+
+The kit's clock delay cells gave only about 0.24 ns each at ff, so the phi1d and phi2d fall delay is made by pairs of long-channel inverters (L = 3 um) instead, 5.4 ns at ff_hot and 4.6 ns at ff, -40 C, 1.98 V (clockgen bench).
