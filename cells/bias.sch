@@ -12,34 +12,22 @@ C {devices/opin.sym} -600 -480 0 0 {name=p5 lab=vbpc}
 C {devices/opin.sym} -600 -450 0 0 {name=p6 lab=vbn}
 C {devices/opin.sym} -600 -420 0 0 {name=p7 lab=vbnc}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ref}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {vbn unit, 5 uA at vds above 0.2 V} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MREFC W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=ibias}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=vbnc}
-C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=ref}
-C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
-T {holds MREF drain at the folding-node level} 360 60 0 0 0.2 0.2 {}
+T {vbn unit, diode on ibias with no cascode, so the reference starts with the supply} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 0 0 0 {name=RVBN L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 -30 0 1 {name=l9 lab=ibias}
 C {devices/lab_pin.sym} 840 30 0 1 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l11 lab=vss}
 T {separates the vbn pin from the reference node} 780 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MPSINK W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=l12 lab=pc}
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=l12 lab=vbp}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l13 lab=vbn}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l15 lab=vss}
 T {one vbn unit, 5 uA} 1200 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MPSINKC W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l16 lab=vbp}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l17 lab=vbnc}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l18 lab=pc}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l19 lab=vss}
-T {cascode, matched to MREFC} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 260 0 0 {name=MPDIODE W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l21 lab=vbp}

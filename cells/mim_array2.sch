@@ -106,18 +106,54 @@ C {devices/lab_pin.sym} 0 630 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 600 0 0 {name=CL10 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 140 570 0 1 {name=l63 lab=cl2_t}
 C {devices/lab_pin.sym} 140 630 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 600 0 0 {name=CD1 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 280 570 0 1 {name=l65 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 600 0 0 {name=CL11 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 570 0 1 {name=l65 lab=cl2_t}
 C {devices/lab_pin.sym} 280 630 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 600 0 0 {name=CD2 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l67 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 600 0 0 {name=CL12 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l67 lab=cl2_t}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 600 0 0 {name=CD3 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 570 0 1 {name=l69 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 600 0 0 {name=CL13 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 570 0 1 {name=l69 lab=cl2_t}
 C {devices/lab_pin.sym} 560 630 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=CD4 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 570 0 1 {name=l71 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=CL14 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 570 0 1 {name=l71 lab=cl2_t}
 C {devices/lab_pin.sym} 700 630 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 720 0 0 {name=CL15 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 690 0 1 {name=l73 lab=cl2_t}
+C {devices/lab_pin.sym} 0 750 0 1 {name=l74 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 720 0 0 {name=CL16 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 690 0 1 {name=l75 lab=cl2_t}
+C {devices/lab_pin.sym} 140 750 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 720 0 0 {name=CL17 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 690 0 1 {name=l77 lab=cl2_t}
+C {devices/lab_pin.sym} 280 750 0 1 {name=l78 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 720 0 0 {name=CL18 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 690 0 1 {name=l79 lab=cl2_t}
+C {devices/lab_pin.sym} 420 750 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 720 0 0 {name=CL19 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 690 0 1 {name=l81 lab=cl2_t}
+C {devices/lab_pin.sym} 560 750 0 1 {name=l82 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 720 0 0 {name=CL20 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 690 0 1 {name=l83 lab=cl2_t}
+C {devices/lab_pin.sym} 700 750 0 1 {name=l84 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=CD1 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 810 0 1 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 0 870 0 1 {name=l86 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 840 0 0 {name=CD2 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 810 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 140 870 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 840 0 0 {name=CD3 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 810 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 280 870 0 1 {name=l90 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 840 0 0 {name=CD4 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 810 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 840 0 0 {name=CD5 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 810 0 1 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 560 870 0 1 {name=l94 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 840 0 0 {name=CD6 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 810 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 700 870 0 1 {name=l96 lab=vss}
 T {the same 0.15 pF unit as Cr1, so c = 0.5 by unit counts; Cr2 2 units and Cf2 20 units make one unit of u2 50 mV} 0 -160 0 0 0.25 0.25 {}
-T {Cl2, 10 units, loads vout2 in phi1 only, when Cf2 alone closes OTA2's loop and its crossing would pass the folding poles} 0 -130 0 0 0.25 0.25 {}
-T {grid: D F L F L D / F F L F F F / L F F R F L / L F R F F L / F F F L F F / D L F L F D, Cr2 at the centre} 0 -100 0 0 0.25 0.25 {}
+T {Cl2, 20 units, loads vout2 in phi1 only, when Cf2 alone closes OTA2's loop and its crossing would pass the folding poles} 0 -130 0 0 0.25 0.25 {}
+T {grid: D F L L F D / L F L F F L / F L F L L F / L F D R F L / L F R D F L / F L L F L F / L F F L F L / D F L L F D, Cr2 at the centre} 0 -100 0 0 0.25 0.25 {}

@@ -19,18 +19,18 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=cs}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {6 vbp units, 30 uA} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINP W=120 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINP W=240 L=1.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=cs}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=fa}
-C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=cs}
-T {W/L 120 for gm in weak inversion, small area for the summing-node load} 360 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MINN W=120 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
+T {W/L 160 for gm near weak inversion, n-well on vdd so the body effect lifts cs and the folding node keeps vds} 360 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MINN W=240 L=1.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=cs}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=fb}
-C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=cs}
-T {matched to MINP, own n-well on cs} 780 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
+T {matched to MINP, n-well on vdd} 780 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MSINKA W=8 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=fa}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbn}
@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
 T {matched to MSINKA} -60 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MCASNA W=20 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MCASNA W=10 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l21 lab=mir}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l22 lab=vbnc}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l23 lab=fa}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l24 lab=vss}
-T {about 5 uA, L=2 for output resistance} 360 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MCASNB W=20 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {about 5 uA, small gate for a high folding pole, L=2 for output resistance} 360 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MCASNB W=10 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l25 lab=out}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l26 lab=vbnc}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l27 lab=fb}
@@ -67,16 +67,16 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l34 lab=mir}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l35 lab=pb}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l36 lab=vdd}
 T {matched to MTOPA} -60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 520 0 0 {name=MCASPA W=20 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 520 0 0 {name=MCASPA W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 490 0 1 {name=l37 lab=pa}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l38 lab=vbpc}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l39 lab=mir}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l40 lab=vdd}
-T {matches the vbpc diode density} 360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 520 0 0 {name=MCASPB W=20 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {wide for a low vsg, so the mirror top keeps its vds} 360 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 520 0 0 {name=MCASPB W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 490 0 1 {name=l41 lab=pb}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l42 lab=vbpc}
 C {devices/lab_pin.sym} 860 550 0 1 {name=l43 lab=out}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l44 lab=vdd}
 T {matched to MCASPA} 780 580 0 0 0.2 0.2 {}
-T {folded cascode, pmos input, own n-well on cs} -600 -700 0 0 0.3 0.3 {}
+T {folded cascode, pmos input, input n-well on vdd} -600 -700 0 0 0.3 0.3 {}
