@@ -63,5 +63,6 @@ let overlap_ns = 1e9 * (over + abs(over)) / 2
 let clock_current_ua = -1e6 * isup
 
 print gap_ns delay_ns overlap_ns clock_current_ua
+rusage all
 .endc
 .end

@@ -58,5 +58,6 @@ let dq = tq - tclk1
 let dqb = tqb - tclk2
 let decide_ns = 1e9 * (dq + dqb + abs(dq - dqb)) / 2
 print decide_ns
+rusage all
 .endc
 .end

@@ -13,5 +13,6 @@ tran 2n 401.4u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt v(bit) v(clk) v(vmid) v(xdut.vout1) v(xdut.vout2) v(xdut.strobe) v(xdut.phi2d) v(xdut.selp) v(xdut.seln) i(vsup)
+rusage all
 .endc
 .end

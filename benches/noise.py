@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -138,6 +139,8 @@ def main():
     print(f"ktc_cr1_uv = {ktc_cr1 * 1e6:.3f}")
     print(f"second_integrator_uv = {second * 1e6:.3f}")
     print(f"inband_uv = {total * 1e6:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 main()

@@ -127,6 +127,7 @@ foreach c p1lo p1hi p2lo p2hi
   echo "phase_margin_deg = $&pm"
   echo "unity_gain_mhz = $&ugf_mhz"
 end
+rusage all
 .endc
 
 .end

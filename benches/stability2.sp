@@ -128,6 +128,7 @@ foreach c p1lo p1mid p1hi p2lo p2mid p2hi
   echo "phase_margin_deg = $&pm"
   echo "unity_gain_mhz = $&ugf_mhz"
 end
+rusage all
 .endc
 
 .end

@@ -39,5 +39,6 @@ tran 2n 116.3u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(bit) v(clk) v(xdut.vout1) v(xdut.phi1)
+rusage all
 .endc
 .end

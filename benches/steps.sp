@@ -15,5 +15,6 @@ tran 2n 108.4u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata steps.txt v(clk) v(xdut.vout1) v(xdut.vout2)
+rusage all
 .endc
 .end
