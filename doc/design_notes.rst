@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 Full-scale reversal overran the first integrator's window
 ----------------------------------------------------------
 
-With 0.25 pF MIM units (Cr1 Vr = 1.25 pC) the ideal loop, with u2 clipped at OTA2's swing of about 7 units at 1.62 V, drives u1 to 7.0 units after a reversal from minus to plus full scale (plus 10 cycles, minus 20, plus 20). That is 1.36 V at ss_cold, where high MIM capacitance makes one unit 34 mV. The worst step pattern between dc levels within full scale reaches 7.8 units, and without the clip the loop winds u1 up past 10 units, so the clip is part of the design. The cause is that a second-order single-bit loop at 0.8 of the reference sits near its overload edge. The MIM unit was cut to 0.15 pF (8.5 by 8.5 um), so that one unit of u1 is 0.75 pC and the 0.35 V window holds 8.3 units at ss_cold. Cf1 keeps its 40 MOS units. The cost is kT/C noise, which rises to about 5.2 uV for Cs and 5.8 uV for Cr1 (noise bench, tt). The steps bench holds vout1 within 0.95 to 1.3 V through that sequence at every corner, and a pytest runs the same sequence on the ideal loop.
+With 0.25 pF MIM units (Cr1 Vr = 1.25 pC) the ideal loop, with u2 clipped at 7 units, drives u1 to 7.0 units after a reversal from minus to plus full scale (plus 10 cycles, minus 20, plus 20), which is 1.36 V at ss_cold. The worst step pattern between dc levels reaches 7.8 units at that clip and 11.5 units with no clip. The cause is that a second-order single-bit loop at 0.8 of the reference sits near its overload edge, so u1's peak follows the level at which u2 saturates. The unit was first cut to 0.15 pF, on the assumption that OTA2 saturates near 7 units. The steps bench then showed vout2 swinging from 0.16 to 1.66 V at ss_cold (about 16 units) and vout1 reaching 1.329 V. The unit is now 0.11 pF (7.2 by 7.2 um), so one unit of u1 is 0.54 pC, the window holds about 12 units at ss_cold, and the steps bench gives 1.019 to 1.275 V at ss_cold. Cf1 keeps its 40 MOS units. The cost is kT/C noise, 6.1 uV for Cs and 6.8 uV for Cr1 at tt (noise bench).
 
 OTA1's folding sinks dominated the in-band noise
 ------------------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who were given only the specification and the plan. They worked concrete cases through it by hand and with the ideal difference-equation loop. The table keeps each fault that held, its severity, the fix that the design now carries, and the bench or test that covers it. Where that bench does not exist yet the entry says so.
+The plan was reviewed before any circuit was drawn, by reviewers who were given only the specification and the plan. They worked concrete cases through it by hand and with the ideal difference-equation loop. A second reading of the plan added the last two cases. The table keeps each fault that held, its severity, the fix that the design now carries, and the bench or test that covers it. Where that bench does not exist yet the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who were given 
      - modulator.wrong_decisions, held to 0 at every corner. The planted fault that moves the strobe back to phi1 is not built yet and stands on the pending list.
    * - A reversal from plus to minus full scale drove u1 to 5.5 units, so vout1 left the 0.95 to 1.3 V window at ss_cold with Cf1 of 28 units.
      - serious
-     - Cf1 is 40 MOS units (about 41 pF, 34 mV per unit of u1 with high MIM capacitance), and Cin2 is 4 units to keep c at 0.5.
-     - The steps bench (below) at every corner, and the ideal-loop tests of the step sequence.
+     - Cf1 is 40 MOS units (about 41 pF) and Cin2 4 units, so c is 0.5. The MIM unit was later cut to 0.11 pF (see the reversal case below).
+     - The steps bench at every corner (rows reversal_low and reversal_high), and the ideal-loop test of the step sequence.
    * - The rows called extracted could not see the drawn core, because the decks would have included integrator1 as SPICE.
      - serious
      - integrator1 is a listed cell of the configuration from the first landing. Its layout key is added when it is drawn.
@@ -47,3 +47,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who were given 
      - minor
      - The table counts them, and CI prints the CPU time of every bench.
      - .ci/run prints each bench's CPU time from the signoff logs.
+   * - Two full-scale reversals in succession (plus 10 cycles, minus 20, plus 20) with u2 clipped at 7 units drive u1 to 7.0 units, 1.35 V at 32 mV per unit, past the 0.95 to 1.3 V window. The ideal loop confirms 7.0. The transistor run showed worse, because OTA2 swings nearly rail to rail (0.16 to 1.66 V at ss_cold), so u2 clips near 16 units and u1 reached 1.329 V with 0.15 pF MIM units.
+     - serious
+     - The MIM unit is 0.11 pF, so one unit of u1 is about 15 mV at ss_cold and the window holds about 12 units, above the 10.6 units that the unclipped ideal loop reaches for this sequence. Enlarging the MOS unit instead would have loaded OTA1 further.
+     - The steps bench applies the sequence at every corner (rows reversal_low and reversal_high), and a pytest runs it on the ideal loop.
+   * - The comparator decides at phi2's fall, about 1 ns later, while phi2d still connects the reference capacitors for at least 3 ns. A change of D then swings Cr1's left plate by 1 V with its right plate floating, which can turn on the open right-plate switch and take charge that depends on the bit pattern.
+     - serious
+     - dacdrv latches D in a latch that is transparent only while phi2d is low, so the reference selection cannot change while phi2d is high. The strobe stays at phi2's fall. The design carried this latch before its first simulation, so the failing case itself was not simulated.
+     - modulator.select_changes, the count of reference-select edges while phi2d is high other than phi2d's own, held to 0 at every corner and input.

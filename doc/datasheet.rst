@@ -1,0 +1,164 @@
+Copsig datasheet
+================
+
+Copsig is a single-ended, second-order, single-bit switched-capacitor delta-sigma modulator for SKY130 at 1.62 to 1.98 V and -40 to 85 C. It digitises a battery-current sense voltage of plus or minus 0.5 V about mid-rail at 512 kHz with an oversampling ratio of 256. Nothing is trimmed.
+
+Operation
+---------
+
+One clock cycle of the loop does
+
+.. code-block:: text
+
+   u1[n] = u1[n-1] + x[n-1] - D[n]          x = Cs (vin - vmid) / (Cr1 Vr),  Vr = 0.5 V
+   u2[n] = u2[n-1] + c u1[n-1] - D[n]       c = (Cin2 / Cf1) (Cr1 / Cr2) = (4/40) (10/2) = 0.5
+   D[n]  = sign(vout2 - vmid), decided on the vout2 left by the previous phi2
+
+u1 is the charge on Cf1 measured from its reset charge at vcap, in units of Cr1 Vr, and u2 the charge on Cf2 in units of Cr2 Vr. Cin2 is built of the same MOS unit as Cf1 with the same channel bias, so the charge it passes on is exactly 4/40 of the charge change on Cf1. The first output centres on vcap (1.125 V), and the bitstream mean m gives the input as xin = 1.25 m, where 1.25 is Cr1/Cs. Overload begins at 1.25 times full scale.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Source in the testbenches
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - 0.5 ohm
+   * - vin
+     - input
+     - vmid plus or minus 0.5 V
+     - 1 kohm
+   * - vmid
+     - reference
+     - vdd/2
+     - 1 kohm
+   * - vrefp, vrefn
+     - reference
+     - vmid plus and minus 0.5 V
+     - 1 kohm each
+   * - vg
+     - reference
+     - 0.25 V, the virtual ground
+     - 1 kohm
+   * - vcap
+     - reference
+     - 1.125 V, the middle of the first output's window
+     - 1 kohm
+   * - ibias
+     - current input
+     - 5 uA into the pin
+     - current source with 10 Mohm
+   * - clk
+     - input
+     - 512 kHz, 50% duty
+     - 2 ns edges through 100 ohm
+   * - rst
+     - input, active high, asynchronous
+     - at least 4 cycles
+     - 2 ns edges through 100 ohm
+   * - bit
+     - output
+     - CMOS, changes just after clk rises, stable while clk is low
+     - 20 fF
+
+Capacitors
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Units
+     - Unit
+     - Value at tt
+   * - Cs
+     - 8
+     - cap_mim_m3_1, 7.2 by 7.2 um
+     - 0.86 pF
+   * - Cr1
+     - 10
+     - cap_mim_m3_1, 7.2 by 7.2 um
+     - 1.08 pF
+   * - Cf1
+     - 40
+     - nfet_01v8_lvt gate, W = 14 um (2 fingers), L = 10 um
+     - about 41 pF between 0.95 and 1.3 V
+   * - Cin2
+     - 4
+     - the Cf1 unit
+     - about 4.1 pF
+   * - Cr2
+     - 2
+     - cap_mim_m3_1, 7.2 by 7.2 um
+     - 0.22 pF
+   * - Cf2
+     - 20
+     - cap_mim_m3_1, 7.2 by 7.2 um
+     - 2.2 pF
+   * - Cl2
+     - 20
+     - cap_mim_m3_1, 7.2 by 7.2 um, on vout2 during phi1 only
+     - 2.2 pF
+
+One unit of u1 moves vout1 by about 13 mV at tt and 15 mV at ss_cold with high MIM capacitance, so the 0.35 V window about vcap holds about 12 units. Full-scale reversals take u1 to about 10 units (steps bench), and OTA2's own saturation is what bounds u2 there. One unit of u2 is 50 mV.
+
+Clocking
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - When
+     - Closes
+   * - phi1
+     - clk high, less the non-overlap gap
+     - right plates to vg, Cl2 onto vout2
+   * - phi1d
+     - phi1 with a later falling edge
+     - left plates to vin, vmid and vout1
+   * - phi2
+     - clk low, less the gap
+     - right plates to the summing nodes
+   * - phi2d
+     - phi2 with a later falling edge
+     - left plates to vmid, vcap, and vrefp or vrefn
+   * - strobe
+     - phi2 falling
+     - the comparator decides
+   * - rst
+     - asynchronous
+     - Cf1 to vcap - vg, Cf2 to vmid - vg
+
+The clocks keep running during rst.
+
+RESULTS_SECTION
+
+Changes from the 5 V design
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - 5 V design (Chapter IV, Structural Design, sections IV.2 to IV.6)
+     - Copsig
+   * - 0.7 um digital CMOS at plus and minus 2.5 V
+     - SKY130 at 1.62 to 1.98 V
+   * - MOS capacitors in accumulation, biased by an extra clock phase
+     - nfet_01v8_lvt gates in strong inversion, channels on the 0.25 V virtual ground, no extra phase
+   * - linear capacitors of metal and poly layers
+     - cap_mim_m3_1
+   * - Cref 1.6 pF, Cin 1.6 pF, Ci 6.4 pF
+     - Cs 0.86 pF, Cr1 1.08 pF, Cf1 40 MOS units (about 41 pF), sized by the 0.35 V window and kT/C
+   * - Miller-type comparator with a latch
+     - preamplified StrongARM latch with an SR latch
+   * - four-phase clock at 1 MHz
+     - four-phase clock at 512 kHz, OSR 256
+   * - second integrator loaded only by its own network
+     - Cl2 switched onto vout2 during phi1, when Cf2 alone closes OTA2's loop
