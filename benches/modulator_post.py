@@ -25,14 +25,15 @@ def strobe_times(time, strobe, vdd):
 
 
 def select_changes(time, phi2d, selects, vdd):
-    """Reference-select edges that phi2d's own edges do not explain."""
+    """Reference-select edges while phi2d is high, other than phi2d's own."""
     phase_edges = np.concatenate([crossings(time, phi2d, vdd / 2, rising=True),
                                   crossings(time, phi2d, vdd / 2, rising=False)])
     count = 0
     for select in selects:
         for rising in (True, False):
             for edge in crossings(time, select, vdd / 2, rising=rising):
-                if np.abs(phase_edges - edge).min() > SKEW:
+                own = np.abs(phase_edges - edge).min() <= SKEW
+                if not own and sample(time, phi2d, edge) > vdd / 2:
                     count += 1
     return count
 

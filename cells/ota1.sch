@@ -13,30 +13,30 @@ C {devices/ipin.sym} -600 -450 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -600 -420 0 0 {name=p7 lab=vbpc}
 C {devices/ipin.sym} -600 -390 0 0 {name=p8 lab=vbn}
 C {devices/ipin.sym} -600 -360 0 0 {name=p9 lab=vbnc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MTAIL W=68 L=2 nf=17 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MTAIL W=76 L=2 nf=19 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=cs}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {17 vbp units, 85 uA, leaves about 9.5 uA per output branch} -60 60 0 0 0.2 0.2 {}
+T {19 vbp units, about 84 uA, leaves about 8 uA per output branch} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINP W=780 L=1.5 nf=39 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=cs}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=fa}
-C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=cs}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
 T {1170 um2 each for flicker noise, moderate inversion, L=1.5 for output resistance} 360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MINN W=780 L=1.5 nf=39 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=cs}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=fb}
-C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=cs}
-T {matched to MINP, own n-well on cs} 780 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
+T {matched to MINP, n-well on vdd} 780 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MSINKA1 W=70 L=2 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=sa1}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-T {three in series, each 35 vbn units, 52 uA in 420 um2 for low flicker noise} 1200 60 0 0 0.2 0.2 {}
+T {three in series, each 35 vbn units, about 50 uA in 420 um2 for low flicker noise} 1200 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MSINKA2 W=70 L=2 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=sa2}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=vbn}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 440 490 0 1 {name=l37 lab=mir}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l38 lab=vbnc}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l39 lab=fa}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l40 lab=vss}
-T {about 10 uA below the vbnc diode density, keeps the sinks out of triode} 360 580 0 0 0.2 0.2 {}
+T {about 8 uA below the vbnc diode density, keeps the sinks out of triode} 360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=MCASNB W=20 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 490 0 1 {name=l41 lab=out}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l42 lab=vbnc}
@@ -103,4 +103,4 @@ C {devices/lab_pin.sym} 820 780 0 0 {name=l58 lab=vbpc}
 C {devices/lab_pin.sym} 860 810 0 1 {name=l59 lab=out}
 C {devices/lab_pin.sym} 860 780 0 1 {name=l60 lab=vdd}
 T {matched to MCASPA} 780 840 0 0 0.2 0.2 {}
-T {folded cascode, pmos input, own n-well on cs} -600 -700 0 0 0.3 0.3 {}
+T {folded cascode, pmos input, input n-well on vdd so the body effect lifts cs and the pair keeps its vds at ff} -600 -700 0 0 0.3 0.3 {}
