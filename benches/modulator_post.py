@@ -10,7 +10,7 @@ CLOCK = Clock(reset_edges=4)
 CYCLES = 200
 MEASURED = (9, 200)
 IBIAS = 5e-6
-SKEW = 3e-9
+RESPONSE = 20e-9
 
 
 def strobe_times(time, strobe, vdd):
@@ -25,16 +25,20 @@ def strobe_times(time, strobe, vdd):
 
 
 def select_changes(time, phi2d, selects, vdd):
-    """Reference-select edges while phi2d is high, other than phi2d's own."""
-    phase_edges = np.concatenate([crossings(time, phi2d, vdd / 2, rising=True),
-                                  crossings(time, phi2d, vdd / 2, rising=False)])
+    """Select lines that rise late in phi2d.
+
+    A select line may rise only just after phi2d rises. One that rises later
+    while phi2d is still high shows that the selection moved while the
+    reference capacitors were connected.
+    """
+    phase_rises = crossings(time, phi2d, vdd / 2, rising=True)
     count = 0
     for select in selects:
-        for rising in (True, False):
-            for edge in crossings(time, select, vdd / 2, rising=rising):
-                own = np.abs(phase_edges - edge).min() <= SKEW
-                if not own and sample(time, phi2d, edge) > vdd / 2:
-                    count += 1
+        for edge in crossings(time, select, vdd / 2, rising=True):
+            earlier = phase_rises[phase_rises <= edge]
+            late = earlier.size == 0 or edge - earlier[-1] > RESPONSE
+            if late and sample(time, phi2d, edge) > vdd / 2:
+                count += 1
     return count
 
 

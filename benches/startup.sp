@@ -33,7 +33,8 @@ xdut vdd 0 vin vmid vrefp vrefn vg vcap ibias clk rst bit copsig
 cbit bit 0 20f
 
 .save v(bit) v(clk) v(xdut.vout1) v(xdut.phi1)
-.options method=gear
+* tight reltol, because at the default the latched comparator can flip numerically on a long time step
+.options method=gear reltol=1e-4
 .control
 tran 2n 116.3u 0 10n
 set wr_singlescale

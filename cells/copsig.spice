@@ -13,7 +13,7 @@ xi2 vdd vss vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2
 
 * decision on phi2's falling edge, held by the SR latch inside
 xcmp vdd vss vout2 vmid strobe d db vbn comparator
-xdac vdd vss d phi2d phi2db selp selpb seln selnb dacdrv
+xdac vdd vss d phi2d phi1 selp selpb seln selnb dacdrv
 
 * bitstream output
 xbuf d vss vss vdd vdd bit sky130_fd_sc_hd__buf_2

@@ -8,18 +8,18 @@ C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=d}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=phi2d}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=phi2db}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=phi1}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=selp}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=selpb}
 C {devices/opin.sym} -400 280 0 0 {name=p8 lab=seln}
 C {devices/opin.sym} -400 320 0 0 {name=p9 lab=selnb}
-T {decision latch, transparent while phi2d is low} 0 -80 0 0 0.3 0.3 {}
-C {sky130_stdcells/dlxbn_1.sym} 100 0 0 0 {name=xlat VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {decision latch, transparent during phi1} 0 -80 0 0 0.3 0.3 {}
+C {sky130_stdcells/dlxbp_1.sym} 100 0 0 0 {name=xlat VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 10 -10 0 0 {name=l1 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 10 10 0 0 {name=l2 sig_type=std_logic lab=phi2d}
+C {devices/lab_pin.sym} 10 10 0 0 {name=l2 sig_type=std_logic lab=phi1}
 C {devices/lab_pin.sym} 190 -10 0 1 {name=l3 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} 190 10 0 1 {name=l4 sig_type=std_logic lab=dlb}
-T {phi2db is not used. Gating and latch both take phi2d, so the latch closes exactly when the gates open.} 0 60 0 0 0.2 0.2 {}
+T {The latch opens on phi1, after phi2d has fallen, and closes before phi2d rises. A latch on phi2d itself opened on phi2d's slow falling edge while the gates still passed it.} 0 60 0 0 0.2 0.2 {}
 T {reference selects, 0.5 pF each} 0 160 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand2_1.sym} 100 260 0 0 {name=xpn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 40 240 0 0 {name=l5 sig_type=std_logic lab=phi2d}
