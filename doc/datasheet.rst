@@ -138,7 +138,113 @@ Clocking
 
 The clocks keep running during rst.
 
-RESULTS_SECTION
+Results
+-------
+
+Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/copsig.toml`, verdict SIGNOFF OPEN) on the schematic netlists with estimated wire loads. Nothing is extracted yet.
+
+Weighted-mean error of the bitstream (% FS, modulator bench, 200 cycles after reset, cycles 9 to 200 weighted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - xin = -0.6
+     - xin = 0
+     - xin = 0.6
+     - Power (uW)
+   * - tt
+     - 0.62
+     - 0.56
+     - 0.64
+     - 282.9
+   * - ss_cold
+     - 0.43
+     - 0.51
+     - 0.48
+     - 262.9
+   * - ss_hot
+     - 0.33
+     - 0.38
+     - 0.35
+     - 254.7
+   * - ff_hot
+     - 0.62
+     - 0.67
+     - 0.67
+     - 303.6
+
+The specification's limit is 3% FS at every corner and 320 uW at tt. Power is vdd times the mean supply current over the measured cycles plus the ibias current.
+
+In-band input-referred noise from 10 Hz to 1 kHz (uV rms, noise bench). This is an estimate, because ngspice has no periodic noise analysis: OTA1's in-band noise from .noise times (Cs + Cr1)/Cs, OTA1's wideband noise on the summing node integrated to 1 GHz and folded into the band, kT/C of Cs and Cr1 in both phases, and the second integrator's kT/C shaped by the first. The comparator's noise is not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA1 in band
+     - OTA1 folded
+     - Cs kT/C
+     - Cr1 kT/C
+     - Second integrator
+     - Total
+   * - tt
+     - 5.67
+     - 5.37
+     - 6.09
+     - 6.81
+     - 0.97
+     - 12.06
+   * - ss_cold
+     - 5.43
+     - 4.66
+     - 5.02
+     - 5.61
+     - 0.75
+     - 10.42
+   * - ss_hot
+     - 5.85
+     - 5.83
+     - 6.22
+     - 6.95
+     - 0.93
+     - 12.49
+   * - ff_hot
+     - 5.71
+     - 5.95
+     - 7.14
+     - 7.99
+     - 1.22
+     - 13.57
+
+The limit is 20 uV rms. The stretch goal of 12 uV rms is missed at three corners, mostly by kT/C of the 0.11 pF MIM units that the reversal window asks for.
+
+.. image:: noise_tt.png
+
+Stability in each integrator's own feedback network, the worst over phi1 and phi2 and over output levels (stability1 at vout1 = 0.95 and 1.30 V, stability2 at vmid and vmid plus and minus 0.225 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - Loop gain (dB)
+     - Phase margin (deg)
+     - Unity gain (MHz)
+   * - OTA1
+     - 66.0 (ss_hot)
+     - 66.3 (ff_hot)
+     - 5.41 (ss_hot)
+   * - OTA2
+     - 60.9 (ff_hot)
+     - 62.0 (ff_hot)
+     - 5.23 (ff_hot)
+
+The comparator's offset sigma over 30 mismatch samples at tt is 2.93 mV (limit 15 mV), and it decides a 5 mV input within 0.70 ns at ss_cold. After a 20 us supply ramp with rst high the modulator settles in 0 cycles at every corner (startup bench), and through full-scale reversals vout1 stays within 1.021 to 1.282 V (steps bench, ss_cold). The clock generator's non-overlap gap is at least 8.1 ns and its delayed phases fall at least 5.4 ns late (ff_hot).
+
+.. image:: modulator_tt.png
+
+The figures are drawn by tools/plot_datasheet.py from the same run.
+
 
 Changes from the 5 V design
 ---------------------------

@@ -52,3 +52,18 @@ Kit delay cells too short for the delayed phases
 -----------------------------------------------
 
 The kit's clock delay cells gave only about 0.24 ns each at ff, so the phi1d and phi2d fall delay is made by pairs of long-channel inverters (L = 3 um) instead, 5.4 ns at ff_hot and 4.6 ns at ff, -40 C, 1.98 V (clockgen bench).
+
+Bias reference with a zero-current state
+----------------------------------------
+
+The first bias cell cascoded its reference diode and its vbp branch with devices whose gates sat on vbnc, while vbnc came from a PMOS source biased by vbp. That loop has a stable state with no current. The modulator benches start from a dc operating point and never saw it, but after a 20 us supply ramp (startup bench) the reference never conducted, vbn rose to 20 V through the ibias source and the bitstream stuck at +1. Both cascodes were removed, so vbn, vbp, vbnc and vbpc follow from ibias in a chain with no loop. The vbp sink is a series stack of 2/2 units, as the OTA sinks are, so the tail currents still track the sinks across corners.
+
+Reference select moved on phi2d's slow falling edge
+---------------------------------------------------
+
+The first dacdrv latched D in a latch transparent while phi2d was low, and gated the selects with phi2d itself. phi2d's falling edge is slow under its load, so the latch opened at its own threshold while the gates still passed phi2d, and a new decision reached a select line 1 to 2 ns before phi2d fell past vdd/2, in about every cycle in which D changed (modulator bench, select_changes up to 168 of 200 cycles at tt). The latch is now transparent during phi1 only, which begins after phi2d has fallen and ends before phi2d rises.
+
+Comparator latch flipped on long time steps
+-------------------------------------------
+
+At ngspice's default reltol the latched StrongARM sometimes swapped state in a single 0.8 ns time step in the middle of its evaluation phase, with its clock and supplies steady, and the bit changed 983 ns after the decision (modulator bench at ss_hot, 24 of 200 cycles wrong). The same 8 cycles at reltol = 1e-4, or with a 2 ns maximum step, showed no swap, so it is a numerical effect and not the circuit's. Every deck that holds the comparator runs at reltol = 1e-4, at a cost in CPU time (14.8 minutes for the modulator run at ss_hot, xin = -0.6).

@@ -22,7 +22,34 @@ Every capacitor samples on phi1 and gives its charge on phi2 through a parasitic
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one run of `signoff run signoff/copsig.toml` (the sign-off run of 2026-12-23, verdict SIGNOFF OPEN), on the schematic netlists with estimated wire loads. No layout is drawn yet, so nothing here is extracted. The worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) and inputs is given, with where it occurred.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Weighted-mean error, whole modulator, typical corner | at most 3% FS | 0.64% FS | tt, xin = 0.6 |
+| Weighted-mean error, every corner | at most 3% FS | 0.67% FS | ff_hot, xin = 0 |
+| Power at typical | at most 320 uW | 282.9 uW | tt, xin = 0.6 |
+| Start-up after a 20 us supply ramp | at most 8 cycles | 0 cycles | every corner |
+| OTA1 dc loop gain in feedback | at least 60 dB | 66.0 dB | ss_hot |
+| OTA1 phase margin | at least 60 deg | 66.3 deg | ff_hot |
+| OTA1 unity-gain frequency | at least 5 MHz | 5.41 MHz | ss_hot |
+| OTA2 dc loop gain in feedback | at least 60 dB | 60.9 dB | ff_hot |
+| OTA2 phase margin | at least 60 deg | 62.0 deg | ff_hot |
+| OTA2 unity-gain frequency | at least 5 MHz | 5.23 MHz | ff_hot |
+| Comparator offset sigma, 30 mismatch samples | at most 15 mV | 2.93 mV | tt |
+| In-band noise, 10 Hz to 1 kHz, estimate | at most 20 uV rms | 13.6 uV rms | ff_hot |
+| In-band noise, stretch | at most 12 uV rms | 13.6 uV rms, missed | ff_hot |
+| Peak SNDR, model | at least 74 dB | not built | |
+| Model against transistors | within 1% FS | not built | |
+| Decimator bench, reset test and flow | | not built | |
+
+The project's own rows hold at every corner as well: no wrong comparator decision and no late reference-select edge in any modulator run, vout1 within 1.060 to 1.195 V over cycles 9 to 200, vout1 within 1.021 to 1.282 V through full-scale reversals (steps bench, ss_cold), an OTA1 tail margin of at least 358 mV, a non-overlap gap of at least 8.1 ns, a delayed-phase delay of at least 5.4 ns and a comparator decision within 0.70 ns for 5 mV. The run printed the full table in build/signoff/copsig/spec/table.md. Items not met or not built are listed in signoff/pending.
+
+The whole run took 35 min 53 s on 8 cores and 266 CPU minutes. The longest bench run was the modulator at ss_cold with xin = -0.6, 1175 s of ngspice analysis time. CI prints the CPU time of every bench from the run's logs.
+
+![Modulator at tt, xin = 0.6](doc/modulator_tt.png)
+
+The figures in doc/ are drawn by tools/plot_datasheet.py from that run's modulator and noise outputs.
 
 ## Tools
 
