@@ -41,7 +41,7 @@ A capacitor plate that was left floating in the noise bench made ngspice's opera
 Comparator decisions near threshold at the default tolerance
 ------------------------------------------------------------
 
-At ngspice's default reltol the simulated StrongARM latch resolved inputs of about 2.8 mV the wrong way, a false dead zone of the simulation. The comparator bench runs at reltol = 1e-4, where the flip lands where the input steps. The modulator bench keeps the default tolerance and its wrong_decisions figure leaves out cycles within 5 mV of the threshold.
+At ngspice's default reltol the simulated StrongARM latch resolved inputs of about 2.8 mV the wrong way, a false dead zone of the simulation. The comparator bench runs at reltol = 1e-4, where the flip lands where the input steps. The modulator bench first kept the default tolerance; it now runs at reltol = 1e-4 as well (see the note on long time steps below), and its wrong_decisions figure still leaves out cycles within 5 mV of the threshold.
 
 StrongARM outputs loaded by the SR latch's state
 ------------------------------------------------

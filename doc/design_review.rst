@@ -53,5 +53,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who were given 
      - The steps bench applies the sequence at every corner (rows reversal_low and reversal_high), and a pytest runs it on the ideal loop.
    * - The comparator decides at phi2's fall, about 1 ns later, while phi2d still connects the reference capacitors for at least 3 ns. A change of D then swings Cr1's left plate by 1 V with its right plate floating, which can turn on the open right-plate switch and take charge that depends on the bit pattern.
      - serious
-     - dacdrv latches D in a latch that is transparent only while phi2d is low, so the reference selection cannot change while phi2d is high. The strobe stays at phi2's fall. The design carried this latch before its first simulation, so the failing case itself was not simulated.
+     - dacdrv passes D through a latch that is transparent during phi1 only, which lies inside phi2d's low time, so the reference selection cannot change while phi2d is high. The strobe stays at phi2's fall. The case was simulated on a copy of the netlists with that latch held transparent (modulator bench, tt, xin = 0.6, 200 cycles): 103 select edges came while phi2d was high, and Cr1's right plate fell to -0.30 V in the gap between phi2's and phi2d's falls. With the latch in place the same run gave no such edge, and the plate stayed at or above 0.24 V in that gap. The mean error moved only from 0.64% to 0.61% FS, so the case shows in the select edges and the plate voltage and not in the dc mean.
      - modulator.select_changes, the count of reference-select edges while phi2d is high other than phi2d's own, held to 0 at every corner and input.

@@ -18,7 +18,7 @@ The integrators carry the MOS-capacitor technique of Chapter IV, Structural Desi
    clk, rst --> [clockgen] --> phi1, phi1d, phi2, phi2d, strobe          ibias --> [bias] --> OTA1, OTA2, comparator
 ```
 
-Every capacitor samples on phi1 and gives its charge on phi2 through a parasitic-insensitive summing node. The comparator decides on phi2's falling edge, an SR latch holds the decision, and a latch in dacdrv that is transparent only while phi2d is low passes it to the reference switches, so the reference selection never changes while phi2d connects them.
+Every capacitor samples on phi1 and gives its charge on phi2 through a parasitic-insensitive summing node. The comparator decides on phi2's falling edge, an SR latch holds the decision, and a latch in dacdrv that is transparent during phi1 only, inside phi2d's low time, passes it to the reference switches, so the reference selection never changes while phi2d connects them.
 
 ## Results
 
