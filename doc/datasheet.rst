@@ -70,6 +70,8 @@ Ports
 Capacitors
 ----------
 
+The values at tt are the unit's small-signal capacitance from the capacitors bench (`signoff sim signoff/copsig.toml capacitors --corner tt`, schematic, one unit each at 100 kHz) times the unit count: 108 fF for the MIM unit, and for the MOS unit 0.98, 1.03 and 1.05 pF of gate-to-channel capacitance at vout1 = 0.95 V, vcap and 1.3 V.
+
 .. list-table::
    :header-rows: 1
 
@@ -88,11 +90,11 @@ Capacitors
    * - Cf1
      - 40
      - nfet_01v8_lvt gate, W = 14 um (2 fingers), L = 10 um
-     - about 41 pF between 0.95 and 1.3 V
+     - 39.1 to 42.0 pF from 0.95 to 1.3 V
    * - Cin2
      - 4
      - the Cf1 unit
-     - about 4.1 pF
+     - 3.9 to 4.2 pF
    * - Cr2
      - 2
      - cap_mim_m3_1, 7.2 by 7.2 um
@@ -100,13 +102,13 @@ Capacitors
    * - Cf2
      - 20
      - cap_mim_m3_1, 7.2 by 7.2 um
-     - 2.2 pF
+     - 2.16 pF
    * - Cl2
      - 20
      - cap_mim_m3_1, 7.2 by 7.2 um, on vout2 during phi1 only
-     - 2.2 pF
+     - 2.16 pF
 
-One unit of u1 moves vout1 by about 13 mV at tt and 15 mV at ss_cold with high MIM capacitance, so the 0.35 V window about vcap holds about 12 units. Full-scale reversals take u1 to about 10 units (steps bench), and OTA2's own saturation is what bounds u2 there. One unit of u2 is 50 mV.
+One unit of u1 is Cr1 Vr / Cf1, which moves vout1 by about 13 mV at tt and 15 mV at ss_cold, where the capacitors bench (run with --corner ss_cold) gives 124 fF for the MIM unit, so the 0.35 V window about vcap holds about 12 units. Full-scale reversals take vout1 to 1.282 V at ss_cold in the sign-off run (steps bench, schematic), about 10.5 units, and OTA2's own saturation is what bounds u2 there. One unit of u2 is 50 mV.
 
 Clocking
 --------
@@ -141,7 +143,7 @@ The clocks keep running during rst.
 Results
 -------
 
-Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/copsig.toml`, verdict SIGNOFF OPEN) on the schematic netlists with estimated wire loads. Nothing is extracted yet.
+Every figure below is from the sign-off run in .ci/run on a clean clone of commit f848d02, 2026-12-23 (`signoff run signoff/copsig.toml`, verdict SIGNOFF OPEN) on the schematic netlists with estimated wire loads. Nothing is extracted yet.
 
 Weighted-mean error of the bitstream (% FS, modulator bench, 200 cycles after reset, cycles 9 to 200 weighted):
 

@@ -1,12 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that the design now carries. Figures are schematic simulations from the named bench.
+Each entry is a failure met while the first cut was designed, with its cause and the fix that the design now carries. Figures are schematic simulations from the named bench and corner, run on the design as it stood when the failure was met, unless the entry names the sign-off run (the sign-off run in .ci/run on a clean clone of commit f848d02, 2026-12-23) or the design as it is now.
 
 Full-scale reversal overran the first integrator's window
 ----------------------------------------------------------
 
-With 0.25 pF MIM units (Cr1 Vr = 1.25 pC) the ideal loop, with u2 clipped at 7 units, drives u1 to 7.0 units after a reversal from minus to plus full scale (plus 10 cycles, minus 20, plus 20), which is 1.36 V at ss_cold. The worst step pattern between dc levels reaches 7.8 units at that clip and 11.5 units with no clip. The cause is that a second-order single-bit loop at 0.8 of the reference sits near its overload edge, so u1's peak follows the level at which u2 saturates. The unit was first cut to 0.15 pF, on the assumption that OTA2 saturates near 7 units. The steps bench then showed vout2 swinging from 0.16 to 1.66 V at ss_cold (about 16 units) and vout1 reaching 1.329 V. The unit is now 0.11 pF (7.2 by 7.2 um), so one unit of u1 is 0.54 pC, the window holds about 12 units at ss_cold, and the steps bench gives 1.019 to 1.275 V at ss_cold. Cf1 keeps its 40 MOS units. The cost is kT/C noise, 6.1 uV for Cs and 6.8 uV for Cr1 at tt (noise bench).
+With 0.25 pF MIM units (Cr1 Vr = 1.25 pC) the ideal loop, with u2 clipped at 7 units, drives u1 to 7.0 units after a reversal from minus to plus full scale (plus 10 cycles, minus 20, plus 20), which is 1.36 V at ss_cold. The worst step pattern between dc levels reaches 7.8 units at that clip and 11.5 units with no clip. The cause is that a second-order single-bit loop at 0.8 of the reference sits near its overload edge, so u1's peak follows the level at which u2 saturates. The unit was first cut to 0.15 pF, on the assumption that OTA2 saturates near 7 units. The steps bench then showed vout2 swinging from 0.16 to 1.66 V at ss_cold (about 16 units) and vout1 reaching 1.329 V. The unit is now 0.11 pF (7.2 by 7.2 um), so one unit of u1 is 0.54 pC, the window holds about 12 units at ss_cold, and in the sign-off run the steps bench gives 1.021 to 1.282 V at ss_cold. Cf1 keeps its 40 MOS units. The cost is kT/C noise, 6.1 uV for Cs and 6.8 uV for Cr1 at tt (noise bench, sign-off run).
 
 OTA1's folding sinks dominated the in-band noise
 ------------------------------------------------
@@ -21,12 +21,12 @@ A sink drawn as one 62/6 device carried 65 uA where 52 uA was meant, because the
 OTA1 fell short of 5 MHz in phi1 at ff_hot
 ------------------------------------------
 
-OTA1's output branches carried the difference of the sink current and half the tail current, 7 uA of about 50. At ff_hot the vbp and vbn units track apart, the branch fell to 3.7 uA, and the folding pole dropped, so the phi1 unity gain was 4.53 MHz (stability1). The branch is now about 19% of the sink current (9.8 uA of 52 at tt) and the pair is 780/1.5, which gives 5.05 MHz there.
+OTA1's output branches carried the difference of the sink current and half the tail current, 7 uA of about 50. At ff_hot the vbp and vbn units track apart, the branch fell to 3.7 uA, and the folding pole dropped, so the phi1 unity gain was 4.53 MHz (stability1). The branch was raised and the pair made 780/1.5, which gave 5.05 MHz there; the later retune for every corner stacked the bias cell's vbp sink from the same 2/2 unit as the OTA sinks (see the bias note below). As the design is now, the branch carries 7.9 uA of a 49.8 uA sink at tt and 6.7 uA at ff_hot (operating point of the stability1 deck with the device currents printed, phase 1 at vout1 = 0.95 V), and the sign-off run gives at least 5.41 MHz at every corner.
 
 OTA2's phi1 phase margin was 36 to 45 degrees
 ---------------------------------------------
 
-In phi1 only Cf2 closes OTA2's loop, with a feedback factor near 0.89 and under 1 pF of load, so the loop crossed at 34 to 51 MHz, above the mirror and folding poles. A permanent output capacitor would have cost phi2 the same factor in bandwidth. Cl2, 10 MIM units on a phi1 switch, now loads vout2 in phi1 only.
+In phi1 only Cf2 closes OTA2's loop, with a feedback factor near 0.89 and under 1 pF of load, so the loop crossed at 34 to 51 MHz, above the mirror and folding poles. A permanent output capacitor would have cost phi2 the same factor in bandwidth. Cl2 on a phi1 switch now loads vout2 in phi1 only. It was first 10 MIM units and is now 20, and the sign-off run gives OTA2 at least 62.0 degrees (stability2).
 
 Low-Vt top mirror in triode at ff_hot
 -------------------------------------

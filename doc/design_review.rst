@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who were given 
    * - The rows called extracted could not see the drawn core, because the decks would have included integrator1 as SPICE.
      - serious
      - integrator1 is a listed cell of the configuration from the first landing. Its layout key is added when it is drawn.
-     - Not covered yet. The layout, its DRC and LVS and integrator1.wiring_fF stand on the pending list.
+     - Not covered yet. The layout, its DRC and LVS and the integrator1.wiring_fF figure stand on the pending list (integrator1_layout).
    * - An OTA1 offset of 4 mV is 1.8% FS after the noise gain of 2.25, and no mismatch reached the mean-error rows.
      - serious
      - A short bench of integrator1 alone, 30 mismatch samples, held at 3 sigma within 0.9% FS.

@@ -22,7 +22,7 @@ Every capacitor samples on phi1 and gives its charge on phi2 through a parasitic
 
 ## Results
 
-All figures come from one run of `signoff run signoff/copsig.toml` (the sign-off run of 2026-12-23, verdict SIGNOFF OPEN), on the schematic netlists with estimated wire loads. No layout is drawn yet, so nothing here is extracted. The worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) and inputs is given, with where it occurred.
+All figures come from one run of `signoff run signoff/copsig.toml` (the sign-off run in .ci/run on a clean clone of commit f848d02, 2026-12-23, verdict SIGNOFF OPEN), on the schematic netlists with estimated wire loads. No layout is drawn yet, so nothing here is extracted. The worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) and inputs is given, with where it occurred.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -45,7 +45,7 @@ All figures come from one run of `signoff run signoff/copsig.toml` (the sign-off
 
 The project's own rows hold at every corner as well: no wrong comparator decision and no late reference-select edge in any modulator run, vout1 within 1.060 to 1.195 V over cycles 9 to 200, vout1 within 1.021 to 1.282 V through full-scale reversals (steps bench, ss_cold), an OTA1 tail margin of at least 358 mV, a non-overlap gap of at least 8.1 ns, a delayed-phase delay of at least 5.4 ns and a comparator decision within 0.70 ns for 5 mV. The run printed the full table in build/signoff/copsig/spec/table.md. Items not met or not built are listed in signoff/pending.
 
-The whole run took 35 min 53 s on 8 cores and 266 CPU minutes. The longest bench run was the modulator at ss_cold with xin = -0.6, 1175 s of ngspice analysis time. CI prints the CPU time of every bench from the run's logs.
+In that run signoff took 1977 s (33 min) on 8 cores and the benches 244 CPU minutes. The longest bench run was the modulator at ss_cold with xin = 0, 1162 s of ngspice analysis time. An earlier whole run of the same circuits on the same day took 35 min 53 s. CI prints the CPU time of every bench from the run's logs.
 
 ![Modulator at tt, xin = 0.6](doc/modulator_tt.png)
 
