@@ -9,8 +9,17 @@ import numpy as np
 
 from copsig import Clock, read_wrdata
 
+# usage: plot_datasheet.py [RUN_DIR [RUN_NAME]], from the project root
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/copsig/spec")
+RUN_NAME = sys.argv[2] if len(sys.argv) > 2 else str(RUN)
 DOC = Path("doc")
+SOURCE = f"drawn by tools/plot_datasheet.py from the {RUN_NAME}"
+
+
+def save(figure, name):
+    figure.text(0.99, 0.005, SOURCE, ha="right", va="bottom", fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(DOC / name, dpi=80, metadata={"Description": SOURCE})
 
 
 def modulator():
@@ -32,8 +41,7 @@ def modulator():
     axes[2].set_ylabel("bit (V)")
     axes[2].set_xlabel("cycle after reset")
     figure.suptitle("Modulator at tt, xin = 0.6, schematic (modulator bench)")
-    figure.tight_layout()
-    figure.savefig(DOC / "modulator_tt.png", dpi=80)
+    save(figure, "modulator_tt.png")
 
 
 def noise():
@@ -45,8 +53,7 @@ def noise():
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("OTA1 input noise (nV/rtHz)")
     axis.set_title("OTA1 in the phi2 network at tt, schematic (noise bench)")
-    figure.tight_layout()
-    figure.savefig(DOC / "noise_tt.png", dpi=80)
+    save(figure, "noise_tt.png")
 
 
 modulator()
