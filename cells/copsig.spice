@@ -4,7 +4,8 @@
 xbias vdd vss ibias vbp vbpc vbn vbnc bias
 xclk vdd vss clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe rsto rstob clockgen
 
-xi1 vdd vss vin vmid vrefp vrefn vg vcap vout1 cin2_g cin2_ch
+* OTA1 output and Cf1 gate meet here; sum1 is joined to nothing above the core
+xi1 vdd vss vin vmid vrefp vrefn vg vcap vout1 vout1 sum1 cin2_g cin2_ch
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rsto rstob
 + vbp vbpc vbn vbnc integrator1
 xi2 vdd vss vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2

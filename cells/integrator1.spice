@@ -1,10 +1,10 @@
 * first integrator: Cs and Cr1 (MIM) into Cf1 (MOS gates), with Cin2's units brought out
-.subckt integrator1 vdd vss vin vmid vrefp vrefn vg vcap vout1 cin2_g cin2_ch
+.subckt integrator1 vdd vss vin vmid vrefp vrefn vg vcap vout1 cf1_g sum1 cin2_g cin2_ch
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb
 + vbp vbpc vbn vbnc
 
 xota vdd vss vg sum1 vout1 vbp vbpc vbn vbnc ota1
-xmos vout1 sum1 cin2_g cin2_ch vss mos_array1
+xmos cf1_g sum1 cin2_g cin2_ch vss mos_array1
 * Cs and Cr1 share the right plate rp1
 xmim rp1 csb rp1 crb vss mim_array1
 
@@ -22,12 +22,12 @@ xsrp_vg vg rp1 phi1 phi1b vdd vss tg_m
 xsrp_sum rp1 sum1 phi2 phi2b vdd vss tg_m
 
 * reset precharges Cf1 to vcap - vg; the switch outruns the OTA's 12 uA output branch
-xsrst_out vcap vout1 rst rstb vdd vss tg_m
+xsrst_out vcap cf1_g rst rstb vdd vss tg_m
 xsrst_sum vg sum1 rst rstb vdd vss tg_s
 
 * estimated wire loads
 cw_sum1 sum1 vss 120f
-cw_vout1 vout1 vss 200f
+cw_vout1 cf1_g vss 200f
 cw_rp1 rp1 vss 60f
 cw_csb csb vss 40f
 cw_crb crb vss 40f
