@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists test check clean
+.PHONY: all netlists test check clean crossings
 
 all: netlists
 	signoff sim signoff/copsig.toml modulator --corner tt --at xin=0.6
@@ -21,8 +21,37 @@ build/%.spice: cells/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout merged
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+crossings: netlists layout merged
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+PYTHON_EXE ?= python3
+
+.PHONY: layout merged layout-plot
+
+layout: build/integrator1.gds
+
+build/integrator1.gds: layout/integrator1.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+build/extracted/integrator1.spice: build/integrator1.gds signoff/integrator1.toml cells/integrator1.spice $(NETLISTS)
+	signoff extract signoff/integrator1.toml integrator1 -D stand_in=
+
+merged: build/extracted/integrator1_merged.spice
+
+build/extracted/integrator1_merged.spice: build/extracted/integrator1.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< $@ --schematic cells/integrator1.spice --leaves build
+
+layout-plot: doc/integrator1_layout.png
+
+doc/integrator1_layout.png: build/integrator1.gds tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $< $@

@@ -27,7 +27,7 @@ crst rsto 0 2p
 crstb rstob 0 2p
 
 .control
-tran 0.1n 6.05u 0 0.25n
+tran 0.1n 9.0u 0 0.25n
 
 let half = v(vdd)[0] / 2
 let tstart = 100n + 1953.125n
@@ -46,6 +46,9 @@ meas tran t1df when v(phi1d)=$&half fall=1 td=$&tskip
 meas tran t2r when v(phi2)=$&half rise=1 td=$&t1f
 meas tran t2dr when v(phi2d)=$&half rise=1 td=$&t1f
 
+* strobe: the comparator must decide before phi1d returns the reference plates to vmid
+meas tran tsr when v(strobe)=$&half rise=1 td=$&tskip
+
 meas tran isup avg i(vsup) from=$&tstart to=$&tend
 
 let gap_a = t1r - t2f
@@ -61,8 +64,13 @@ let over_b = t1df - t2dr
 let over = (over_a + over_b + abs(over_a - over_b)) / 2
 let overlap_ns = 1e9 * (over + abs(over)) / 2
 let clock_current_ua = -1e6 * isup
+let strobe_lead_ns = 1e9 * (t1dr - tsr)
 
-print gap_ns delay_ns overlap_ns clock_current_ua
+print gap_ns delay_ns overlap_ns clock_current_ua strobe_lead_ns
+
+set wr_singlescale
+set wr_vecnames
+wrdata clockgen.txt v(rst) v(phi1) v(rsto)
 rusage all
 .endc
 .end

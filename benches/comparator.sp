@@ -18,7 +18,7 @@ xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 vmid mid 0 {vdd/2}
 rinn mid inn 1k
 cinn inn 0 5p
-vtrim trim mid 0
+vtrim trim mid 0 ac 1
 vramp drive trim pwl(0 -5m 70n -5m 71n 5m 110n 5m 111n -5m 150n -5m {tstart} {-span} {tstart+tramp} {span} {tstart+2*tramp} {-span})
 rinp drive inp 1k
 cinp inp 0 5p
@@ -58,6 +58,17 @@ let dq = tq - tclk1
 let dqb = tqb - tclk2
 let decide_ns = 1e9 * (dq + dqb + abs(dq - dqb)) / 2
 print decide_ns
+
+* preamplifier load noise: output noise with and without the loads' thermal noise
+op
+noise v(xdut.outp, xdut.outm) vtrim dec 10 1k 100meg 1
+let with_loads = onoise_total
+set with_loads = $&with_loads
+alter @r.xdut.xr1.x0.rbody[noisy] = 0
+alter @r.xdut.xr2.x0.rbody[noisy] = 0
+noise v(xdut.outp, xdut.outm) vtrim dec 10 1k 100meg 1
+let load_noise_mv = 1e3 * sqrt($with_loads^2 - onoise_total^2)
+print load_noise_mv
 rusage all
 .endc
 .end

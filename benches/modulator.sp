@@ -7,10 +7,10 @@ copsig modulator, 200 cycles at a dc input
 vin_src vin_s 0 {vmid + 0.5*xin}
 
 .save v(bit) v(clk) v(vmid) v(xdut.vout1) v(xdut.vout2) v(xdut.strobe) v(xdut.phi2d) v(xdut.selp) v(xdut.seln) i(vsup)
-* tight reltol, because at the default the latched comparator can flip numerically on a long time step
-.options method=gear reltol=1e-4
+* reltol below the default, because at the default the latches flip numerically on a long time step
+.options method=trap reltol=3e-4
 .control
-tran 2n 401.4u 0 10n
+tran 2n 401.4u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt v(bit) v(clk) v(vmid) v(xdut.vout1) v(xdut.vout2) v(xdut.strobe) v(xdut.phi2d) v(xdut.selp) v(xdut.seln) i(vsup)

@@ -13,12 +13,15 @@ FS = 512e3
 BAND = (10.0, 1e3)
 VCAP = 1.125
 VG = 0.25
+INTEGRATOR2 = Path(__file__).resolve().parent.parent / "cells" / "integrator2.spice"
 
 DECK = """copsig first integrator noise, phi2 network
 .include {header}
 .include {netlist}
+.include {integrator2}
 
-vsup vdd 0 {vdd}
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
 iref 0 ibias 5u
 rref ibias 0 10meg
 xbias vdd 0 ibias vbp vbpc vbn vbnc bias
@@ -30,16 +33,23 @@ vmid_s vmid_x 0 {vmid}
 rmid vmid_x vmid 1k
 vrefp_s vrefp_x 0 {vrefp}
 rrefp vrefp_x vrefp 1k
+vrefn_s vrefn_x 0 {vrefn}
+rrefn vrefn_x vrefn 1k
+vcap_s vcap_x 0 {vcap}
+rcap vcap_x vcap 1k
+vin_s vin_x 0 {vmid}
+rin vin_x vin 1k
 
-* phi2: Cs to vmid, Cr1 to vrefp, right plates on the summing node
-xota vdd 0 vg sum1 vout1 vbp vbpc vbn vbnc ota1
-xmos vout1 sum1 cin2_g cin2_ch 0 mos_array1
-vcin2_g cin2_g 0 {vcap}
-vcin2_ch cin2_ch 0 {vg}
-xmim rp1 csb rp1 crb 0 mim_array1
-xsum rp1 sum1 vdd 0 vdd 0 tg_m
-xcs vmid csb vdd 0 vdd 0 tg_l
-xcr vrefp crb vdd 0 vdd 0 tg_l
+* phi2 with vrefp selected: Cs to vmid, Cr1 to vrefp, right plates on the summing node
+xi1 vdd 0 vin vmid vrefp vrefn vg vcap vout1 vout1 sum1 cin2_g cin2_ch
++ 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 vdd
++ vbp vbpc vbn vbnc integrator1
+
+* second integrator as the load, held in reset so that its summing node has a dc path;
+* in phi2 its Cin2 gate sits on vcap and vout1 sees only the open input switch
+xi2 vdd 0 vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2
++ 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd vdd 0
++ vbp vbpc vbn vbnc integrator2
 
 * bench-only dc path holds vout1 at vcap; open above 1 Hz
 vlevel lx vout1 dc {shift}
@@ -52,7 +62,7 @@ vcr cr_t 0 dc 0 ac 1
 xcaps2 cr2_t 0 0 0 0 0 mim_array2
 vcr2 cr2_t 0 dc 0 ac 1
 xgates gate_f 0 gate_i cin2_chx 0 mos_array1
-vgate_f gate_f 0 dc {vcap} 
+vgate_f gate_f 0 dc {vcap}
 vgate_i gate_i 0 dc {vcap} ac 1
 vcin2_chx cin2_chx 0 {vg}
 
@@ -104,8 +114,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     celsius = float(os.environ["SIGNOFF_TEMP"])
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       vdd=vdd, vg=VG, vmid=vdd / 2, vrefp=vdd / 2 + 0.5, vcap=VCAP,
-                       shift=-(VCAP - VG))
+                       integrator2=INTEGRATOR2, vdd=vdd, vg=VG, vmid=vdd / 2, vrefp=vdd / 2 + 0.5,
+                       vrefn=vdd / 2 - 0.5, vcap=VCAP, shift=-(VCAP - VG))
     log = ngspice(deck, directory)
     cs, cr1, cr2, cin2 = caps(log)
     gain = (cs + cr1) / cs

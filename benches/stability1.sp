@@ -1,26 +1,40 @@
-OTA1 stability in the first integrator's switch and capacitor networks
+OTA1 stability in the first integrator, loop opened at the OTA1 output port
+.include $ROOT/cells/integrator1.spice
+.include $ROOT/cells/integrator2.spice
 
 .param vg = 0.25
 .param vcap = 1.125
 
-vsup vdd 0 {vdd}
-vgnd vss 0 0
+vsup vsup 0 {vdd}
 
-* one copy of the first integrator, opened between amp (OTA output) and net (the rest of vout1).
-* p1 = 1 holds phi1 closed, p1 = 0 holds phi2 closed with vrefp selected.
-.subckt loop1 amp net vdd vss p1=1 level=1.1
+* one first integrator with its own supply, references and bias, opened between
+* amp (OTA1 output port vout1) and net (Cf1 gate port cf1_g, and the rest of vout1).
+* p1 = 1 holds phi1 and phi1d closed, p1 = 0 holds phi2 and phi2d closed with vrefp selected.
+.subckt loop1 amp net hold sum1 vsup p1=1
+
+rsup vsup vdd 0.5
+vgnd vss 0 0
 
 * phase lines
 vphi1 phi1 vss {p1 * vdd}
 vphi1b phi1b vss {(1 - p1) * vdd}
+vphi1d phi1d vss {p1 * vdd}
+vphi1db phi1db vss {(1 - p1) * vdd}
 vphi2 phi2 vss {(1 - p1) * vdd}
 vphi2b phi2b vss {p1 * vdd}
+vphi2d phi2d vss {(1 - p1) * vdd}
+vphi2db phi2db vss {p1 * vdd}
 vselp selp vss {(1 - p1) * vdd}
 vselpb selpb vss {p1 * vdd}
 vseln seln vss 0
 vselnb selnb vss {vdd}
 vrst rst vss 0
 vrstb rstb vss {vdd}
+
+* the second integrator stays in reset, so that its summing node has a dc path;
+* vout1 sees only Cin2 and its switches, which take no part in that reset
+vrst2 rst2 vss {vdd}
+vrst2b rst2b vss 0
 
 * reference levels, each through 1 kohm
 vvg vg_src vss {vg}
@@ -41,92 +55,94 @@ iref vss ibias 5u
 rref ibias vss 10meg
 xbias vdd vss ibias vbp vbpc vbn vbnc bias
 
-* first integrator
-xota vdd vss vg sum1 amp vbp vbpc vbn vbnc ota1
-xmos net sum1 cin2_g cin2_ch vss mos_array1
-xmim rp1 csb rp1 crb vss mim_array1
-xscs_in vin csb phi1 phi1b vdd vss tg_l
-xscs_mid vmid csb phi2 phi2b vdd vss tg_l
-xscr_mid vmid crb phi1 phi1b vdd vss tg_l
-xscr_p vrefp crb selp selpb vdd vss tg_l
-xscr_n vrefn crb seln selnb vdd vss tg_l
-xsrp_vg vg rp1 phi1 phi1b vdd vss tg_m
-xsrp_sum rp1 sum1 phi2 phi2b vdd vss tg_m
-xsrst_out vcap net rst rstb vdd vss tg_m
-xsrst_sum vg sum1 rst rstb vdd vss tg_s
-cw_sum1 sum1 vss 120f
-cw_vout1 net vss 200f
-cw_rp1 rp1 vss 60f
-cw_csb csb vss 40f
-cw_crb crb vss 40f
+xi1 vdd vss vin vmid vrefp vrefn vg vcap amp net sum1 cin2_g cin2_ch
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb
++ vbp vbpc vbn vbnc integrator1
+xi2 vdd vss net vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst2 rst2b
++ vbp vbpc vbn vbnc integrator2
 
-* Cin2 switches of the second integrator, with its summing node held at vg
-xsg_in net cin2_g phi1 phi1b vdd vss tg_l
-xsg_cap vcap cin2_g phi2 phi2b vdd vss tg_l
-xsrp2_vg vg cin2_ch phi1 phi1b vdd vss tg_m
-xsrp2_sum cin2_ch sum2 phi2 phi2b vdd vss tg_m
-vsum2 sum2 vss {vg}
-cw_cin2_g cin2_g vss 80f
-cw_cin2_ch cin2_ch vss 60f
-
-* output level, open at every analysed frequency
+* dc hold from the Cf1 gate to the summing node, open at every analysed frequency
 lhold net hold 1e12
-vhold hold sum1 {level - vg}
 .ends loop1
 
-* each case twice: voltage injected in series (v copy), current into the OTA side (i copy)
-xv_p1lo ampv_p1lo netv_p1lo vdd vss loop1 p1=1 level=0.95
-xi_p1lo ampi_p1lo neti_p1lo vdd vss loop1 p1=1 level=0.95
-vinjv_p1lo netv_p1lo ampv_p1lo dc 0 ac 1
-vinji_p1lo neti_p1lo ampi_p1lo dc 0
-iinji_p1lo 0 ampi_p1lo dc 0 ac 1
+* each phase twice: voltage injected in series (v copy), current into the OTA side (i copy)
+xv_p1 ampv_p1 netv_p1 holdv_p1 sumv_p1 vsup loop1 p1=1
+xi_p1 ampi_p1 neti_p1 holdi_p1 sumi_p1 vsup loop1 p1=1
+vinjv_p1 netv_p1 ampv_p1 dc 0 ac 1
+vinji_p1 neti_p1 ampi_p1 dc 0
+iinji_p1 0 ampi_p1 dc 0 ac 1
 
-xv_p1hi ampv_p1hi netv_p1hi vdd vss loop1 p1=1 level=1.30
-xi_p1hi ampi_p1hi neti_p1hi vdd vss loop1 p1=1 level=1.30
-vinjv_p1hi netv_p1hi ampv_p1hi dc 0 ac 1
-vinji_p1hi neti_p1hi ampi_p1hi dc 0
-iinji_p1hi 0 ampi_p1hi dc 0 ac 1
+xv_p2 ampv_p2 netv_p2 holdv_p2 sumv_p2 vsup loop1 p1=0
+xi_p2 ampi_p2 neti_p2 holdi_p2 sumi_p2 vsup loop1 p1=0
+vinjv_p2 netv_p2 ampv_p2 dc 0 ac 1
+vinji_p2 neti_p2 ampi_p2 dc 0
+iinji_p2 0 ampi_p2 dc 0 ac 1
 
-xv_p2lo ampv_p2lo netv_p2lo vdd vss loop1 p1=0 level=0.95
-xi_p2lo ampi_p2lo neti_p2lo vdd vss loop1 p1=0 level=0.95
-vinjv_p2lo netv_p2lo ampv_p2lo dc 0 ac 1
-vinji_p2lo neti_p2lo ampi_p2lo dc 0
-iinji_p2lo 0 ampi_p2lo dc 0 ac 1
-
-xv_p2hi ampv_p2hi netv_p2hi vdd vss loop1 p1=0 level=1.30
-xi_p2hi ampi_p2hi neti_p2hi vdd vss loop1 p1=0 level=1.30
-vinjv_p2hi netv_p2hi ampv_p2hi dc 0 ac 1
-vinji_p2hi neti_p2hi ampi_p2hi dc 0
-iinji_p2hi 0 ampi_p2hi dc 0 ac 1
+* output level less vg, set by the sweep below
+vholdv_p1 holdv_p1 sumv_p1 0.85
+vholdi_p1 holdi_p1 sumi_p1 0.85
+vholdv_p2 holdv_p2 sumv_p2 0.85
+vholdi_p2 holdi_p2 sumi_p2 0.85
 
 .control
-op
+let tail_mv = 1e6
+let top_mv = 1e6
+let sink_mv = 1e6
 
-* tail saturation margin at the highest output in phi2
-let vsd = v(vdd) - v(xv_p2hi.xota.cs)
-let vdsat = abs(@m.xv_p2hi.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_mv = 1000 * (vsd - vdsat)
-echo "tail_margin_mv = $&tail_mv"
+* output levels over the first integrator's window, 0.95 to 1.30 V
+foreach level 0.950 0.975 1.000 1.025 1.050 1.075 1.100 1.125 1.150 1.175 1.200 1.225 1.250 1.275 1.300
+  let shift = $level - 0.25
+  alter vholdv_p1 dc = $&shift
+  alter vholdi_p1 dc = $&shift
+  alter vholdv_p2 dc = $&shift
+  alter vholdi_p2 dc = $&shift
+  op
 
-ac dec 40 1 1g
+  * saturation margins, Vds - Vdsat, the least of both phases
+  foreach c p1 p2
+    let vdd_n = v(xv_{$c}.vdd)
+    let tail = vdd_n - v(xv_{$c}.xi1.xota.cs) - abs(@m.xv_{$c}.xi1.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let topa = vdd_n - v(xv_{$c}.xi1.xota.pa) - abs(@m.xv_{$c}.xi1.xota.xmtopa.msky130_fd_pr__pfet_01v8[vdsat])
+    let topb = vdd_n - v(xv_{$c}.xi1.xota.pb) - abs(@m.xv_{$c}.xi1.xota.xmtopb.msky130_fd_pr__pfet_01v8[vdsat])
+    * the lower two sinks of each stack run in triode, so each stack is taken as one long
+    * device (its Vds against the bottom device's Vdsat) and by its top device alone
+    let sinka = v(xv_{$c}.xi1.xota.fa) - abs(@m.xv_{$c}.xi1.xota.xmsinka1.msky130_fd_pr__nfet_01v8[vdsat])
+    let sinka = min(sinka, v(xv_{$c}.xi1.xota.fa) - v(xv_{$c}.xi1.xota.sa2) - abs(@m.xv_{$c}.xi1.xota.xmsinka3.msky130_fd_pr__nfet_01v8[vdsat]))
+    let sinkb = v(xv_{$c}.xi1.xota.fb) - abs(@m.xv_{$c}.xi1.xota.xmsinkb1.msky130_fd_pr__nfet_01v8[vdsat])
+    let sinkb = min(sinkb, v(xv_{$c}.xi1.xota.fb) - v(xv_{$c}.xi1.xota.sb2) - abs(@m.xv_{$c}.xi1.xota.xmsinkb3.msky130_fd_pr__nfet_01v8[vdsat]))
+    let tail_mv = min(tail_mv, 1000 * tail)
+    let top_mv = min(top_mv, 1000 * min(topa, topb))
+    let sink_mv = min(sink_mv, 1000 * min(sinka, sinkb))
+  end
 
-* loop gain from the two return ratios (Tian)
-foreach c p1lo p1hi p2lo p2hi
-  let tv = -v(ampv_$c) / v(netv_$c)
-  let ti = -(1 + i(vinji_$c)) / i(vinji_$c)
-  let t = (tv * ti - 1) / (2 + tv + ti)
-  let t_db = db(t)
-  let t_deg = 180 / pi * cph(t)
-  meas ac ugf when t_db = 0
-  meas ac ugf_deg find t_deg at = ugf
-  let dc_db = t_db[0]
-  let pm = 180 + ugf_deg
-  let ugf_mhz = ugf / 1e6
-  echo "case $c"
-  echo "loop_gain_db = $&dc_db"
-  echo "phase_margin_deg = $&pm"
-  echo "unity_gain_mhz = $&ugf_mhz"
+  ac dec 40 1 1g
+
+  * loop gain from the two return ratios (Tian)
+  foreach c p1 p2
+    let tv = -v(ampv_$c) / v(netv_$c)
+    let ti = -(1 + i(vinji_$c)) / i(vinji_$c)
+    let t = (tv * ti - 1) / (2 + tv + ti)
+    let t_db = db(t)
+    let t_deg = 180 / pi * cph(t)
+    meas ac ugf when t_db = 0
+    meas ac ugf_deg find t_deg at = ugf
+    let dc_db = t_db[0]
+    let pm = 180 + ugf_deg
+    let ugf_mhz = ugf / 1e6
+    echo "case $c at $level V"
+    echo "loop_gain_db = $&dc_db"
+    echo "phase_margin_deg = $&pm"
+    echo "unity_gain_mhz = $&ugf_mhz"
+  end
+  destroy all
 end
+
+let mirror_mv = min(top_mv, sink_mv)
+echo "tail_margin_mv = $&tail_mv"
+echo "top_margin_mv = $&top_mv"
+echo "sink_margin_mv = $&sink_mv"
+echo "mirror_margin_mv = $&mirror_mv"
 rusage all
 .endc
 

@@ -33,10 +33,10 @@ xdut vdd 0 vin vmid vrefp vrefn vg vcap ibias clk rst bit copsig
 cbit bit 0 20f
 
 .save v(bit) v(clk) v(xdut.vout1) v(xdut.phi1)
-* tight reltol, because at the default the latched comparator can flip numerically on a long time step
-.options method=gear reltol=1e-4
+* reltol below the default, because at the default the latches flip numerically on a long time step
+.options method=trap reltol=3e-4
 .control
-tran 2n 116.3u 0 10n
+tran 2n 116.3u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(bit) v(clk) v(xdut.vout1) v(xdut.phi1)

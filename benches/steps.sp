@@ -9,10 +9,10 @@ vin_src vin_s 0 pwl(0 {vmid+0.5} {15.25*tclk} {vmid+0.5} {15.25*tclk+2n} {vmid-0
 + {35.25*tclk} {vmid-0.5} {35.25*tclk+2n} {vmid+0.5})
 
 .save v(clk) v(xdut.vout1) v(xdut.vout2)
-* tight reltol, because at the default the latched comparator can flip numerically on a long time step
-.options method=gear reltol=1e-4
+* reltol below the default, because at the default the latches flip numerically on a long time step
+.options method=trap reltol=3e-4
 .control
-tran 2n 108.4u 0 10n
+tran 2n 108.4u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata steps.txt v(clk) v(xdut.vout1) v(xdut.vout2)

@@ -13,15 +13,15 @@ C {devices/opin.sym} -400 200 0 0 {name=p6 lab=q}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=qb}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vbn}
 T {preamplifier} 0 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 0 0 0 {name=R1 L=30 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 0 0 0 {name=R1 L=221 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 30 0 1 {name=l2 sig_type=std_logic lab=outm}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 0 0 0 {name=R2 L=30 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=R2 L=221 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l5 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {loads, about 220 kohm for a gain near 10 with the latch inputs near vdd - 0.55 V} 500 -20 0 0 0.2 0.2 {}
+T {loads, res_high_po of about 220 kohm for a gain near 10 with the latch inputs near vdd - 0.55 V} 500 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 160 0 0 {name=M1 W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l7 sig_type=std_logic lab=outm}
 C {devices/lab_pin.sym} 80 160 0 0 {name=l8 sig_type=std_logic lab=inp}

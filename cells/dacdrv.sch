@@ -25,28 +25,56 @@ C {sky130_stdcells/nand2_1.sym} 100 260 0 0 {name=xpn VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 40 240 0 0 {name=l5 sig_type=std_logic lab=phi2d}
 C {devices/lab_pin.sym} 40 280 0 0 {name=l6 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} 160 260 0 1 {name=l7 sig_type=std_logic lab=selp_n}
-C {sky130_stdcells/clkinv_4.sym} 300 260 0 0 {name=xpo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 260 260 0 0 {name=l8 sig_type=std_logic lab=selp_n}
-C {devices/lab_pin.sym} 340 260 0 1 {name=l9 sig_type=std_logic lab=selp}
 T {balanced edges keep each pair crossing together} 240 295 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 100 380 0 0 {name=xpa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 40 360 0 0 {name=l10 sig_type=std_logic lab=phi2d}
 C {devices/lab_pin.sym} 40 400 0 0 {name=l11 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} 160 380 0 1 {name=l12 sig_type=std_logic lab=selp_p}
-C {sky130_stdcells/clkinv_4.sym} 300 380 0 0 {name=xpbo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 260 380 0 0 {name=l13 sig_type=std_logic lab=selp_p}
-C {devices/lab_pin.sym} 340 380 0 1 {name=l14 sig_type=std_logic lab=selpb}
 C {sky130_stdcells/nand2_1.sym} 100 520 0 0 {name=xnn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 40 500 0 0 {name=l15 sig_type=std_logic lab=phi2d}
 C {devices/lab_pin.sym} 40 540 0 0 {name=l16 sig_type=std_logic lab=dlb}
 C {devices/lab_pin.sym} 160 520 0 1 {name=l17 sig_type=std_logic lab=seln_n}
-C {sky130_stdcells/clkinv_4.sym} 300 520 0 0 {name=xno VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 260 520 0 0 {name=l18 sig_type=std_logic lab=seln_n}
-C {devices/lab_pin.sym} 340 520 0 1 {name=l19 sig_type=std_logic lab=seln}
 C {sky130_stdcells/and2_1.sym} 100 640 0 0 {name=xna VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 40 620 0 0 {name=l20 sig_type=std_logic lab=phi2d}
 C {devices/lab_pin.sym} 40 660 0 0 {name=l21 sig_type=std_logic lab=dlb}
 C {devices/lab_pin.sym} 160 640 0 1 {name=l22 sig_type=std_logic lab=seln_p}
-C {sky130_stdcells/clkinv_4.sym} 300 640 0 0 {name=xnbo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 260 640 0 0 {name=l23 sig_type=std_logic lab=seln_p}
-C {devices/lab_pin.sym} 340 640 0 1 {name=l24 sig_type=std_logic lab=selnb}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 0 0 0 {name=Mppo W=6.0 L=0.15 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=lppod sig_type=std_logic lab=selp}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=lppog sig_type=std_logic lab=selp_n}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=lppos sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=lppob sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=Mnpo W=1.68 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 170 0 1 {name=lnpod sig_type=std_logic lab=selp}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=lnpog sig_type=std_logic lab=selp_n}
+C {devices/lab_pin.sym} 3020 230 0 1 {name=lnpos sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 200 0 1 {name=lnpob sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3300 0 0 0 {name=Mppbo W=6.0 L=0.15 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 30 0 1 {name=lppbod sig_type=std_logic lab=selpb}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=lppbog sig_type=std_logic lab=selp_p}
+C {devices/lab_pin.sym} 3320 -30 0 1 {name=lppbos sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3320 0 0 1 {name=lppbob sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 200 0 0 {name=Mnpbo W=1.68 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 170 0 1 {name=lnpbod sig_type=std_logic lab=selpb}
+C {devices/lab_pin.sym} 3280 200 0 0 {name=lnpbog sig_type=std_logic lab=selp_p}
+C {devices/lab_pin.sym} 3320 230 0 1 {name=lnpbos sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3320 200 0 1 {name=lnpbob sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 0 0 0 {name=Mpno W=6.0 L=0.15 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 30 0 1 {name=lpnod sig_type=std_logic lab=seln}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=lpnog sig_type=std_logic lab=seln_n}
+C {devices/lab_pin.sym} 3620 -30 0 1 {name=lpnos sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 0 0 1 {name=lpnob sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=Mnno W=1.68 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 170 0 1 {name=lnnod sig_type=std_logic lab=seln}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=lnnog sig_type=std_logic lab=seln_n}
+C {devices/lab_pin.sym} 3620 230 0 1 {name=lnnos sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 200 0 1 {name=lnnob sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3900 0 0 0 {name=Mpnbo W=6.0 L=0.15 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3920 30 0 1 {name=lpnbod sig_type=std_logic lab=selnb}
+C {devices/lab_pin.sym} 3880 0 0 0 {name=lpnbog sig_type=std_logic lab=seln_p}
+C {devices/lab_pin.sym} 3920 -30 0 1 {name=lpnbos sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3920 0 0 1 {name=lpnbob sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 200 0 0 {name=Mnnbo W=1.68 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3920 170 0 1 {name=lnnbod sig_type=std_logic lab=selnb}
+C {devices/lab_pin.sym} 3880 200 0 0 {name=lnnbog sig_type=std_logic lab=seln_p}
+C {devices/lab_pin.sym} 3920 230 0 1 {name=lnnbos sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 200 0 1 {name=lnnbob sig_type=std_logic lab=vss}

@@ -17,18 +17,13 @@ xscr_mid vmid crb phi1d phi1db vdd vss tg_l
 xscr_p vrefp crb selp selpb vdd vss tg_l
 xscr_n vrefn crb seln selnb vdd vss tg_l
 
-* right plate, opened first on each phase
-xsrp_vg vg rp1 phi1 phi1b vdd vss tg_m
-xsrp_sum rp1 sum1 phi2 phi2b vdd vss tg_m
+* right plate, opened first on each phase. Small switches, because at vg only the NMOS
+* conducts and its channel charge, not cancelled by the PMOS, is a fixed offset per cycle.
+xsrp_vg vg rp1 phi1 phi1b vdd vss tg_s
+xsrp_sum rp1 sum1 phi2 phi2b vdd vss tg_s
 
 * reset precharges Cf1 to vcap - vg; the switch outruns the OTA's 12 uA output branch
 xsrst_out vcap cf1_g rst rstb vdd vss tg_m
 xsrst_sum vg sum1 rst rstb vdd vss tg_s
 
-* estimated wire loads
-cw_sum1 sum1 vss 120f
-cw_vout1 cf1_g vss 200f
-cw_rp1 rp1 vss 60f
-cw_csb csb vss 40f
-cw_crb crb vss 40f
 .ends integrator1

@@ -67,3 +67,74 @@ Comparator latch flipped on long time steps
 -------------------------------------------
 
 At ngspice's default reltol the latched StrongARM sometimes swapped state in a single 0.8 ns time step in the middle of its evaluation phase, with its clock and supplies steady, and the bit changed 983 ns after the decision (modulator bench at ss_hot, 24 of 200 cycles wrong). The same 8 cycles at reltol = 1e-4, or with a 2 ns maximum step, showed no swap, so it is a numerical effect and not the circuit's. Every deck that holds the comparator runs at reltol = 1e-4, at a cost in CPU time (14.8 minutes for the modulator run at ss_hot, xin = -0.6).
+
+Simulation cost of the modulator run
+------------------------------------
+
+A 200-cycle modulator run at tt took 917 s in the first sign-off run (2,885 equations, 148,538 accepted and 43,058 rejected time points at gear, reltol = 1e-4). Each BSIM4 device of the kit carries about five internal nodes, so the device count sets the matrix size, and the kit's high-drive clock cells carry one device for every finger. The levers were tried one at a time on the modulator at tt, xin = 0.6, each run on its own copy of the project while other simulations shared the machine, so the seconds below are inflated by that load and the time points are the steadier figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Equations
+     - Accepted / rejected points
+     - Analysis time
+     - Outcome
+   * - phase, select and reset drivers as one multi-finger device pair each, in place of clkinv_8, clkinv_4 and inv_8
+     - 1,865
+     - 154,188 / 47,532
+     - 655 s
+     - kept; same figures
+   * - as above, ngspice's default reltol
+     - 1,865
+     - 81,390 / 19,187
+     - 364 s
+     - rejected: 9 reference-select edges while phi2d was high, the dacdrv latch flipping on a long step
+   * - default reltol, chgtol = 1e-16
+     - 1,865
+     - 164,168 / 51,509
+     - 905 s
+     - rejected: slower
+   * - gear, reltol = 3e-4
+     - 1,865
+     - 116,710 / 33,426
+     - 773 s
+     - correct, slower than the kept setting
+   * - default reltol, time points every 0.25 ns for 15 ns around each strobe
+     - 1,865
+     - 128,513 / 14,529
+     - 481 s
+     - correct, but the forced points gave one repeated time value in the written waveform
+   * - trapezoidal, default reltol, the same forced points
+     - 1,865
+     - 112,778 / 5,417
+     - 369 s
+     - rejected: 4 wrong decisions and 3.9% FS mean error
+   * - trapezoidal, reltol = 3e-4
+     - 1,865
+     - 86,502 / 21,599
+     - 392 s
+     - correct
+   * - trapezoidal, reltol = 3e-4, maximum step 20 ns
+     - 1,865
+     - 67,862 / 21,938
+     - 311 s
+     - kept for the modulator, steps and startup decks
+
+The comparator's preamplifier loads were res_xhigh_po and are now res_high_po (see below), and the decks save only the vectors that their post scripts read.
+
+Comparator loads lost their temperature coefficient
+---------------------------------------------------
+
+The preamplifier loads were res_xhigh_po, whose temperature coefficient ngspice drops, so the cold and hot corners ran with the 27 C value. They are now res_high_po_0p35 of L = 221 um, 220.8 kohm at tt against 221.1 kohm before, whose model carries tc1 and tc2. The comparator bench prints the loads' own share of the preamplifier's output noise from 1 kHz to 100 MHz (0.65 mV rms at tt), found by running .noise with and without their noise, and the row comparator_load_noise holds it above 0.1 mV.
+
+Drawn wiring cut OTA1's unity-gain frequency
+--------------------------------------------
+
+The first layout of integrator1 put about 0.87 pF of wiring on sum1, against the 120 fF estimated for the schematic, and several pF on the vout1 and cf1_g tracks (integrator1.wiring_fF is 4.9 pF). With the drawn core OTA1's loop crossed at 4.92 MHz at ss_hot and ff_hot (stability1, merged extraction), below the specification's 5 MHz. OTA1's tail and sinks were widened together by about 10% (tail 21 units, sinks 39 units each), which keeps every current density and so every bias voltage. The drawn core now gives 5.33 MHz at ss_hot and 5.37 MHz at ff_hot, and OTA1's current rises by about 9 uA.
+
+Right-plate switches set the first integrator's offset
+------------------------------------------------------
+
+With Cs and Cr1's right plates switched by tg_m gates, the first integrator lost 0.0048 Cr1 Vr every cycle at x = 0 (offset1 bench at tt, -0.60% FS), the shift of the bitstream mean that the nominal modulator runs show at every input. With charge-free switches in their place the error fell to +0.0005, so it is charge injection. At vg = 0.25 V only the NMOS half of each gate conducts, and its channel charge splits unevenly between the floating right plate and the held summing node, so the half-size dummy does not cancel it. Both right-plate switches are now tg_s (a quarter of the width), which still settle the 2 pF plates in a few ns, and the error is -0.0022 Cr1 Vr (-0.27% FS) at tt and -0.0004 (-0.05% FS) at ff_hot on the drawn core.

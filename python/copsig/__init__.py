@@ -11,3 +11,4 @@ from .spectrum import sndr
 from .loop import ideal_loop
 from .clock import Clock
 from .netlist import read_netlist, unit_counts, loop_coefficient
+from .offset import selections, charge_error, offset_pct

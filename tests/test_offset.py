@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+from copsig import charge_error, offset_pct, selections
+
+STEP = 0.013
+ALTERNATING = np.tile([1, -1], 8)
+
+
+def integrator(error, selection, step=STEP, start=1.125):
+    """End-of-phi2 outputs of an ideal integrator at x = 0 with a charge error per cycle."""
+    return start + step * np.cumsum(error - np.asarray(selection, dtype=float))
+
+
+def test_known_error_and_step():
+    error, step = charge_error(integrator(0.004, ALTERNATING), ALTERNATING)
+    assert error == pytest.approx(0.004, rel=1e-9)
+    assert step == pytest.approx(STEP, rel=1e-9)
+    assert offset_pct(error) == pytest.approx(0.5)
+
+
+def test_negative_error_keeps_its_sign():
+    error, _ = charge_error(integrator(-0.0048, ALTERNATING), ALTERNATING)
+    assert error == pytest.approx(-0.0048, rel=1e-9)
+    assert offset_pct(error) == pytest.approx(-0.6)
+
+
+def test_selection_starting_low():
+    error, step = charge_error(integrator(0.002, -ALTERNATING), -ALTERNATING)
+    assert error == pytest.approx(0.002, rel=1e-9)
+    assert step == pytest.approx(STEP, rel=1e-9)
+
+
+def test_swapped_selection_fails():
+    with pytest.raises(ValueError, match="expected a rise"):
+        charge_error(integrator(0.004, ALTERNATING), -ALTERNATING)
+
+
+def test_output_that_does_not_integrate_fails():
+    rng = np.random.default_rng(1)
+    garbled = 1.125 + 0.02 * rng.standard_normal(ALTERNATING.size)
+    with pytest.raises(ValueError):
+        charge_error(garbled, ALTERNATING)
+
+
+def test_clipped_output_fails():
+    clipped = np.minimum(integrator(0.05, ALTERNATING), 1.128)
+    with pytest.raises(ValueError, match="does not follow"):
+        charge_error(clipped, ALTERNATING)
+
+
+def test_bad_inputs_fail():
+    vout1 = integrator(0.0, ALTERNATING)
+    with pytest.raises(ValueError, match="selections"):
+        charge_error(vout1[:-1], ALTERNATING)
+    with pytest.raises(ValueError, match="\\+1 or -1"):
+        charge_error(vout1, np.where(ALTERNATING > 0, 1, 0))
+    with pytest.raises(ValueError, match="not finite"):
+        charge_error(np.where(np.arange(16) == 5, np.nan, vout1), ALTERNATING)
+    with pytest.raises(ValueError, match="separate"):
+        charge_error(vout1, np.ones(16, dtype=int))
+
+
+def test_selections_from_select_lines():
+    time = np.arange(4) * 1e-6
+    selp = np.array([1.8, 0.0, 1.8, 0.0])
+    seln = 1.8 - selp
+    np.testing.assert_array_equal(selections(time, selp, seln, time, 1.8), [1, -1, 1, -1])
+
+
+def test_selections_both_lines_low_fails():
+    time = np.arange(4) * 1e-6
+    selp = np.array([1.8, 0.0, 0.0, 0.0])
+    seln = np.array([0.0, 1.8, 0.0, 1.8])
+    with pytest.raises(ValueError, match="both low"):
+        selections(time, selp, seln, time, 1.8)
