@@ -25,9 +25,9 @@ rsum2 sum2_s sum2 1k
 iref 0 ibias 5u
 rref ibias 0 10meg
 
-* phases as the clock generator makes them, each through 100 ohm. Cycles start at tclk/2 + k tclk.
-* A phase falls 1.5 ns after its clock edge, the other rises 10 ns later, and the delayed
-* phases fall 7 ns after their own (50% points).
+* phases through 100 ohm, timed as the clock generator makes them at tt (50% points). Clock edges
+* are at tclk/2 + k tclk and tclk + k tclk. A phase falls 1.5 ns after its edge, the other phase
+* rises 10 ns later, and each delayed phase falls 7 ns after its own.
 vphi1_src phi1_s 0 pulse(0 {vdd} {tclk/2+10.5n} 2n 2n {tclk/2-12n} {tclk})
 rphi1 phi1_s phi1 100
 vphi1b_src phi1b_s 0 pulse({vdd} 0 {tclk/2+10.5n} 2n 2n {tclk/2-12n} {tclk})
