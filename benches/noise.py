@@ -47,7 +47,7 @@ xi1 vdd 0 vin vmid vrefp vrefn vg vcap vout1 vout1 sum1 cin2_g cin2_ch
 
 * second integrator as the load, held in reset so that its summing node has a dc path;
 * in phi2 its Cin2 gate sits on vcap and vout1 sees only the open input switch
-xi2 vdd 0 vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2
+xi2 vdd 0 vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2 vout2 sum2
 + 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd vdd 0
 + vbp vbpc vbn vbnc integrator2
 
@@ -59,7 +59,7 @@ lhold lx sum1 1e12
 xcaps cs_t 0 cr_t 0 0 mim_array1
 vcs cs_t 0 dc 0 ac 1
 vcr cr_t 0 dc 0 ac 1
-xcaps2 cr2_t 0 0 0 0 0 mim_array2
+xcaps2 cr2_t 0 0 0 0 0 0 mim_array2
 vcr2 cr2_t 0 dc 0 ac 1
 xgates gate_f 0 gate_i cin2_chx 0 mos_array1
 vgate_f gate_f 0 dc {vcap}

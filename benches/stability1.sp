@@ -58,7 +58,7 @@ xbias vdd vss ibias vbp vbpc vbn vbnc bias
 xi1 vdd vss vin vmid vrefp vrefn vg vcap amp net sum1 cin2_g cin2_ch
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb
 + vbp vbpc vbn vbnc integrator1
-xi2 vdd vss net vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2
+xi2 vdd vss net vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2 vout2 sum2
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst2 rst2b
 + vbp vbpc vbn vbnc integrator2
 

@@ -1,26 +1,35 @@
-OTA2 stability in the second integrator's switch and capacitor networks
+OTA2 stability in the second integrator, over vout2's range in both phases
+
+.include $ROOT/cells/integrator2.spice
 
 .param vg = 0.25
 .param vcap = 1.125
+.csparam vmid_cs = {vdd / 2}
+.csparam vg_cs = {vg}
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* one copy of the second integrator, opened between amp (OTA output) and net (the rest of vout2).
-* p1 = 1 holds phi1 closed, p1 = 0 holds phi2 closed with vrefp selected.
-.subckt loop2 amp net vdd vss p1=1 level=0.9
+* integrator2 with its phase lines held, OTA2's output (amp) and Cf2's plate (net) apart.
+* p1 = 1 holds phi1 and phi1d closed, p1 = 0 holds phi2 and phi2d closed with vrefp selected.
+.subckt loop2 amp net sum2 vdd vss p1=1
 
 * phase lines
 vphi1 phi1 vss {p1 * vdd}
 vphi1b phi1b vss {(1 - p1) * vdd}
+vphi1d phi1d vss {p1 * vdd}
+vphi1db phi1db vss {(1 - p1) * vdd}
 vphi2 phi2 vss {(1 - p1) * vdd}
 vphi2b phi2b vss {p1 * vdd}
+vphi2d phi2d vss {(1 - p1) * vdd}
+vphi2db phi2db vss {p1 * vdd}
 vselp selp vss {(1 - p1) * vdd}
 vselpb selpb vss {p1 * vdd}
 vseln seln vss 0
 vselnb selnb vss {vdd}
 vrst rst vss 0
 vrstb rstb vss {vdd}
+vstrobe strobe vss {p1 * vdd}
 
 * reference levels, each through 1 kohm
 vvg vg_src vss {vg}
@@ -33,100 +42,88 @@ vvrefn vrefn_src vss {vdd / 2 - 0.5}
 rvrefn vrefn_src vrefn 1k
 vvcap vcap_src vss {vcap}
 rvcap vcap_src vcap 1k
-* first integrator output, with its feedback units parked
+
+* first integrator's output and summing node, with Cf1 and Cin2 in mos_array1
 vvout1 vout1_src vss {vcap}
 rvout1 vout1_src vout1 1k
+vsum1 sum1_src vss {vg}
+rsum1 sum1_src sum1 1k
+xmos vout1 sum1 cin2_g cin2_ch vss mos_array1
 
 * bias from the 5 uA reference
 iref vss ibias 5u
 rref ibias vss 10meg
 xbias vdd vss ibias vbp vbpc vbn vbnc bias
 
-* second integrator
-xota vdd vss vg sum2 amp vbp vbpc vbn vbnc ota2
-xmim cin2_ch crb sum2 net cl2 vss mim_array2
-* Cl2 on vout2 through its switch, closed in phi1 only
-xsl net cl2 phi1 phi1b vdd vss tg_m
-xmos vout1 vg cin2_g cin2_ch vss mos_array1
-xsg_in vout1 cin2_g phi1 phi1b vdd vss tg_l
-xsg_cap vcap cin2_g phi2 phi2b vdd vss tg_l
-xscr_mid vmid crb phi1 phi1b vdd vss tg_m
-xscr_p vrefp crb selp selpb vdd vss tg_m
-xscr_n vrefn crb seln selnb vdd vss tg_m
-xsrp_vg vg cin2_ch phi1 phi1b vdd vss tg_m
-xsrp_sum cin2_ch sum2 phi2 phi2b vdd vss tg_m
-xsrst_out vmid net rst rstb vdd vss tg_m
-xsrst_sum vg sum2 rst rstb vdd vss tg_s
-cw_sum2 sum2 vss 60f
-cw_vout2 net vss 100f
-cw_cin2_g cin2_g vss 80f
-cw_cin2_ch cin2_ch vss 60f
-cw_crb crb vss 30f
+xint vdd vss vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch amp net sum2
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb
++ vbp vbpc vbn vbnc integrator2
 
-* comparator input and its wiring, about 0.1 pF
-xcmp net vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-
-* output level, open at every analysed frequency
-lhold net hold 1e12
-vhold hold sum2 {level - vg}
+* comparator on vout2, with the modulator's wire load
+xcmp vdd vss amp vmid strobe q qb vbn comparator
+cw_vout2 amp vss 80f
 .ends loop2
 
-* each case twice: voltage injected in series (v copy), current into the OTA side (i copy)
-xv_p1lo ampv_p1lo netv_p1lo vdd vss loop2 p1=1 level={vdd / 2 - 0.225}
-xi_p1lo ampi_p1lo neti_p1lo vdd vss loop2 p1=1 level={vdd / 2 - 0.225}
-vinjv_p1lo netv_p1lo ampv_p1lo dc 0 ac 1
-vinji_p1lo neti_p1lo ampi_p1lo dc 0
-iinji_p1lo 0 ampi_p1lo dc 0 ac 1
+* each phase twice: voltage injected in series (v copy), current into the OTA side (i copy)
+xv_p1 ampv_p1 netv_p1 sumv_p1 vdd vss loop2 p1=1
+xi_p1 ampi_p1 neti_p1 sumi_p1 vdd vss loop2 p1=1
+xv_p2 ampv_p2 netv_p2 sumv_p2 vdd vss loop2 p1=0
+xi_p2 ampi_p2 neti_p2 sumi_p2 vdd vss loop2 p1=0
 
-xv_p1mid ampv_p1mid netv_p1mid vdd vss loop2 p1=1 level={vdd / 2}
-xi_p1mid ampi_p1mid neti_p1mid vdd vss loop2 p1=1 level={vdd / 2}
-vinjv_p1mid netv_p1mid ampv_p1mid dc 0 ac 1
-vinji_p1mid neti_p1mid ampi_p1mid dc 0
-iinji_p1mid 0 ampi_p1mid dc 0 ac 1
+vinjv_p1 netv_p1 ampv_p1 dc 0 ac 1
+vinji_p1 neti_p1 ampi_p1 dc 0
+iinji_p1 0 ampi_p1 dc 0 ac 1
+vinjv_p2 netv_p2 ampv_p2 dc 0 ac 1
+vinji_p2 neti_p2 ampi_p2 dc 0
+iinji_p2 0 ampi_p2 dc 0 ac 1
 
-xv_p1hi ampv_p1hi netv_p1hi vdd vss loop2 p1=1 level={vdd / 2 + 0.225}
-xi_p1hi ampi_p1hi neti_p1hi vdd vss loop2 p1=1 level={vdd / 2 + 0.225}
-vinjv_p1hi netv_p1hi ampv_p1hi dc 0 ac 1
-vinji_p1hi neti_p1hi ampi_p1hi dc 0
-iinji_p1hi 0 ampi_p1hi dc 0 ac 1
+* output level through a hold that is open at every analysed frequency
+lholdv_p1 netv_p1 holdv_p1 1e12
+vholdv_p1 holdv_p1 sumv_p1 0.5
+lholdi_p1 neti_p1 holdi_p1 1e12
+vholdi_p1 holdi_p1 sumi_p1 0.5
+lholdv_p2 netv_p2 holdv_p2 1e12
+vholdv_p2 holdv_p2 sumv_p2 0.5
+lholdi_p2 neti_p2 holdi_p2 1e12
+vholdi_p2 holdi_p2 sumi_p2 0.5
 
-xv_p2lo ampv_p2lo netv_p2lo vdd vss loop2 p1=0 level={vdd / 2 - 0.225}
-xi_p2lo ampi_p2lo neti_p2lo vdd vss loop2 p1=0 level={vdd / 2 - 0.225}
-vinjv_p2lo netv_p2lo ampv_p2lo dc 0 ac 1
-vinji_p2lo neti_p2lo ampi_p2lo dc 0
-iinji_p2lo 0 ampi_p2lo dc 0 ac 1
-
-xv_p2mid ampv_p2mid netv_p2mid vdd vss loop2 p1=0 level={vdd / 2}
-xi_p2mid ampi_p2mid neti_p2mid vdd vss loop2 p1=0 level={vdd / 2}
-vinjv_p2mid netv_p2mid ampv_p2mid dc 0 ac 1
-vinji_p2mid neti_p2mid ampi_p2mid dc 0
-iinji_p2mid 0 ampi_p2mid dc 0 ac 1
-
-xv_p2hi ampv_p2hi netv_p2hi vdd vss loop2 p1=0 level={vdd / 2 + 0.225}
-xi_p2hi ampi_p2hi neti_p2hi vdd vss loop2 p1=0 level={vdd / 2 + 0.225}
-vinjv_p2hi netv_p2hi ampv_p2hi dc 0 ac 1
-vinji_p2hi neti_p2hi ampi_p2hi dc 0
-iinji_p2hi 0 ampi_p2hi dc 0 ac 1
+.save v(ampv_p1) v(netv_p1) i(vinji_p1) v(ampv_p2) v(netv_p2) i(vinji_p2)
 
 .control
-ac dec 40 1 1g
+* vout2 from vmid - 0.15 V to vmid + 0.15 V in 25 mV steps, past the modulator runs' extremes
+let vmid = vmid_cs
+let step = 0
+while step <= 12
+  let hold = vmid - 0.15 + 0.025 * step - vg_cs
+  alter vholdv_p1 dc = $&hold
+  alter vholdi_p1 dc = $&hold
+  alter vholdv_p2 dc = $&hold
+  alter vholdi_p2 dc = $&hold
+  op
+  let level_p1 = v(ampv_p1)
+  let level_p2 = v(ampv_p2)
+  echo "vout2 at $&level_p1 V in phi1, $&level_p2 V in phi2"
+  ac dec 40 1 1g
 
 * loop gain from the two return ratios (Tian)
-foreach c p1lo p1mid p1hi p2lo p2mid p2hi
-  let tv = -v(ampv_$c) / v(netv_$c)
-  let ti = -(1 + i(vinji_$c)) / i(vinji_$c)
-  let t = (tv * ti - 1) / (2 + tv + ti)
-  let t_db = db(t)
-  let t_deg = 180 / pi * cph(t)
-  meas ac ugf when t_db = 0
-  meas ac ugf_deg find t_deg at = ugf
-  let dc_db = t_db[0]
-  let pm = 180 + ugf_deg
-  let ugf_mhz = ugf / 1e6
-  echo "case $c"
-  echo "loop_gain_db = $&dc_db"
-  echo "phase_margin_deg = $&pm"
-  echo "unity_gain_mhz = $&ugf_mhz"
+  foreach c p1 p2
+    let tv = -v(ampv_$c) / v(netv_$c)
+    let ti = -(1 + i(vinji_$c)) / i(vinji_$c)
+    let t = (tv * ti - 1) / (2 + tv + ti)
+    let t_db = db(t)
+    let t_deg = 180 / pi * cph(t)
+    meas ac ugf when t_db = 0
+    meas ac ugf_deg find t_deg at = ugf
+    let dc_db = t_db[0]
+    let pm = 180 + ugf_deg
+    let ugf_mhz = ugf / 1e6
+    echo "case $c"
+    echo "loop_gain_db = $&dc_db"
+    echo "phase_margin_deg = $&pm"
+    echo "unity_gain_mhz = $&ugf_mhz"
+  end
+  destroy all
+  let step = step + 1
 end
 rusage all
 .endc

@@ -8,7 +8,7 @@ xclk vdd vss clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe rsto
 xi1 vdd vss vin vmid vrefp vrefn vg vcap vout1 vout1 sum1 cin2_g cin2_ch
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rsto rstob
 + vbp vbpc vbn vbnc integrator1
-xi2 vdd vss vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2
+xi2 vdd vss vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2 vout2 sum2
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rsto rstob
 + vbp vbpc vbn vbnc integrator2
 

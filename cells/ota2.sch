@@ -13,12 +13,12 @@ C {devices/ipin.sym} -600 -450 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -600 -420 0 0 {name=p7 lab=vbpc}
 C {devices/ipin.sym} -600 -390 0 0 {name=p8 lab=vbn}
 C {devices/ipin.sym} -600 -360 0 0 {name=p9 lab=vbnc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MTAIL W=28 L=2 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MTAIL W=32 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=cs}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {7 vbp units, about 31 uA} -60 60 0 0 0.2 0.2 {}
+T {8 vbp units, about 34 uA, for 5 MHz in phi2 at ff, 85 C, 1.62 V} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINP W=240 L=1.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=cs}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=inp}
@@ -31,49 +31,49 @@ C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=fb}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
 T {matched to MINP, n-well on vdd} 780 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MSINKA1 W=28 L=2 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MSINKA1 W=32 L=2 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=sa1}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-T {three in series, each 14 vbn units, about 20 uA, high output resistance for the low output level} 1200 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MSINKA2 W=28 L=2 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+T {three in series, each 16 vbn units, about 22 uA, high output resistance for the low output level} 1200 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MSINKA2 W=32 L=2 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=sa2}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=sa1}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
 T {series units keep the L=2 threshold of the vbn unit} -60 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MSINKA3 W=28 L=2 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MSINKA3 W=32 L=2 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l21 lab=fa}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l23 lab=sa2}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l24 lab=vss}
 T {series units keep the L=2 threshold of the vbn unit} 360 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MSINKB1 W=28 L=2 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MSINKB1 W=32 L=2 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l25 lab=sb1}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l28 lab=vss}
 T {matched to MSINKA1} 780 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MSINKB2 W=28 L=2 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MSINKB2 W=32 L=2 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l29 lab=sb2}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l31 lab=sb1}
 C {devices/lab_pin.sym} 1280 260 0 1 {name=l32 lab=vss}
 T {matched to MSINKA2} 1200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MSINKB3 W=28 L=2 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MSINKB3 W=32 L=2 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l33 lab=fb}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l34 lab=vbn}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l35 lab=sb2}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l36 lab=vss}
 T {matched to MSINKA3} -60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=MCASNA W=14 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=MCASNA W=21 L=3 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 490 0 1 {name=l37 lab=mir}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l38 lab=vbnc}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l39 lab=fa}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l40 lab=vss}
-T {about 4.5 uA, wide for a low vdsat at the low output level, L=2 for output resistance} 360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=MCASNB W=14 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {about 4.9 uA, L=3 for output resistance at the low output level; L=4 costs phi1 its 60 degrees} 360 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=MCASNB W=21 L=3 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 490 0 1 {name=l41 lab=out}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l42 lab=vbnc}
 C {devices/lab_pin.sym} 860 550 0 1 {name=l43 lab=fb}
@@ -91,13 +91,13 @@ C {devices/lab_pin.sym} -20 780 0 0 {name=l50 lab=mir}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l51 lab=pb}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l52 lab=vdd}
 T {matched to MTOPA} -60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 780 0 0 {name=MCASPA W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 780 0 0 {name=MCASPA W=80 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 750 0 1 {name=l53 lab=pa}
 C {devices/lab_pin.sym} 400 780 0 0 {name=l54 lab=vbpc}
 C {devices/lab_pin.sym} 440 810 0 1 {name=l55 lab=mir}
 C {devices/lab_pin.sym} 440 780 0 1 {name=l56 lab=vdd}
-T {wide for a low vsg, so the mirror top keeps its vds} 360 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 780 0 0 {name=MCASPB W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {wide for a low vsg, so the mirror top keeps its vds; L=2 for output resistance} 360 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 780 0 0 {name=MCASPB W=80 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 750 0 1 {name=l57 lab=pb}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l58 lab=vbpc}
 C {devices/lab_pin.sym} 860 810 0 1 {name=l59 lab=out}

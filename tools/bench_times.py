@@ -17,11 +17,13 @@ def run_seconds(run):
 
 
 def main(root):
-    benches = sorted(path for path in Path(root).glob("*/spec/*") if path.is_dir())
+    benches = sorted(path for pattern in ("*/spec/*", "*/faults/*/run/spec/*")
+                     for path in Path(root).glob(pattern) if path.is_dir())
     if not benches:
         sys.exit(f"no bench runs under {root}")
     missing = []
-    print(f"{'bench':<28} {'runs':>5} {'cpu_s':>9} {'longest_s':>10}")
+    total = 0.0
+    print(f"{'bench':<40} {'runs':>5} {'cpu_s':>9} {'longest_s':>10}")
     for bench in benches:
         times = []
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
@@ -31,8 +33,10 @@ def main(root):
             else:
                 times.append(seconds)
         if times:
-            label = f"{bench.parent.parent.name}/{bench.name}"
-            print(f"{label:<28} {len(times):>5} {sum(times):>9.1f} {max(times):>10.1f}")
+            label = str(bench.relative_to(root)).replace("/spec/", "/").replace("/run", "")
+            total += sum(times)
+            print(f"{label:<40} {len(times):>5} {sum(times):>9.1f} {max(times):>10.1f}")
+    print(f"all bench runs: {total / 60:.1f} cpu minutes")
     if missing:
         print("runs with no cpu time in their log:", *missing, sep="\n  ")
         sys.exit(1)
