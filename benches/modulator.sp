@@ -6,6 +6,9 @@ copsig modulator, 200 cycles at a dc input
 
 vin_src vin_s 0 {vmid + 0.5*xin}
 
+* the dacdrv latch can come out of the dc operating point metastable (dl near 1.15 V),
+* and then resolves on the first strobe while phi2d is high; start it at d's level
+.ic v(xdut.xdac.dl)=0
 .save v(bit) v(clk) v(vmid) v(xdut.vout1) v(xdut.vout2) v(xdut.strobe) v(xdut.phi2d) v(xdut.selp) v(xdut.seln) i(vsup)
 * reltol below the default, because at the default the latches flip numerically on a long time step
 .options method=trap reltol=3e-4

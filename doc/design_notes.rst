@@ -138,3 +138,18 @@ Right-plate switches set the first integrator's offset
 ------------------------------------------------------
 
 With Cs and Cr1's right plates switched by tg_m gates, the first integrator lost 0.0048 Cr1 Vr every cycle at x = 0 (offset1 bench at tt, -0.60% FS), the shift of the bitstream mean that the nominal modulator runs show at every input. With charge-free switches in their place the error fell to +0.0005, so it is charge injection. At vg = 0.25 V only the NMOS half of each gate conducts, and its channel charge splits unevenly between the floating right plate and the held summing node, so the half-size dummy does not cancel it. Both right-plate switches are now tg_s (a quarter of the width), which still settle the 2 pF plates in a few ns, and the error is -0.0022 Cr1 Vr (-0.27% FS) at tt and -0.0004 (-0.05% FS) at ff_hot on the drawn core.
+
+Cl2's switch had a dead zone near mid-supply
+--------------------------------------------
+
+Cl2 joined vout2 through a tg_m transmission gate, which at 1.62 V and -40 C has 43 to 76 kohm for vout2 near 0.9 V, so OTA2's phi1 phase margin fell to 45 degrees there at ss_cold while stability2, which sampled only three output levels, printed 62.6. Cl2's top plate now sits on vout2 and its grounded plate is switched to vss by an nfet_01v8 (W = 10 um, L = 0.15 um) with full gate drive. The gate's resistance had been giving phase lead, so with the NMOS alone the phi1 margin fell to 51 degrees at ff_hot. A res_high_po of about 4 kohm in series with the NMOS restores a zero near 18 MHz. stability2 now sweeps vout2 over vmid plus and minus 0.15 V in 25 mV steps, which covers the vout2 range of every modulator run, and gives at least 66 degrees at every corner.
+
+OTA2's gain at the fast, hot, low-supply crossing
+-------------------------------------------------
+
+At ff, 85 C, 1.62 V OTA2's dc loop gain was 59.5 dB at vout2 = 0.585 V in phi2, and its phi2 unity gain fell to 4.97 MHz once the gain was raised. The NMOS cascodes are now 21/3 (from 14/2) and the PMOS cascodes 80/2 (from 40/1), and the tail and sinks carry one more unit each (8 and 16 units), which keeps the output branch near 4.9 uA. The crossing gives 63.5 dB and 5.59 MHz over the modulator's output range (stability2 at ff_hot with vdd = 1.62 V), and it is kept as the row loop_gain_ota2_low_supply. Below about 0.56 V the NMOS cascode runs short of Vds and the gain falls, a level that no modulator run reaches.
+
+OTA1's mirror and sink margins
+------------------------------
+
+OTA1's top mirror had 0.17 V of Vsd at ss_cold. Raising vbnc to give the sinks more room raises OTA2's folding node by the same amount, since the bias cell feeds both, and 30 mV cost OTA2 its gain below 0.7 V at the low-supply crossing, so the bias was left as it is. The full-context stability1 bench prints the least Vds - Vdsat of the top mirror and the sink stacks over the output window, taking each stack as one long device and by its top device, because the lower two devices of each stack share its gate and run in triode by design. The least is 56 mV, at ss_cold, held above 50 mV by the row mirror_margin.
