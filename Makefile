@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 
 .PHONY: all netlists test check clean crossings
 
-all: netlists
+all: netlists layout merged
 	signoff sim signoff/copsig.toml modulator --corner tt --at xin=0.6
 
 netlists: $(NETLISTS)

@@ -105,10 +105,10 @@ The values at tt are the unit's small-signal capacitance from the capacitors ben
      - 2.16 pF
    * - Cl2
      - 20
-     - cap_mim_m3_1, 7.2 by 7.2 um, on vout2 during phi1 only
+     - cap_mim_m3_1, 7.2 by 7.2 um, on vout2, its other plate grounded through about 4 kohm and an NMOS during phi1 only
      - 2.16 pF
 
-One unit of u1 is Cr1 Vr / Cf1, which moves vout1 by about 13 mV at tt and 15 mV at ss_cold, where the capacitors bench (run with --corner ss_cold) gives 124 fF for the MIM unit, so the 0.35 V window about vcap holds about 12 units. Full-scale reversals take vout1 to 1.282 V at ss_cold in the sign-off run (steps bench, schematic), about 10.5 units, and OTA2's own saturation is what bounds u2 there. One unit of u2 is 50 mV.
+One unit of u1 is Cr1 Vr / Cf1, which moves vout1 by about 13 mV at tt and 15 mV at ss_cold, where the capacitors bench (run with --corner ss_cold) gives 124 fF for the MIM unit, so the 0.35 V window about vcap holds about 12 units. Full-scale reversals take vout1 to 1.295 V at ss_cold in the sign-off run (steps bench, integrator1 extracted), and OTA2's own saturation is what bounds u2 there. One unit of u2 is 50 mV.
 
 Clocking
 --------
@@ -121,7 +121,7 @@ Clocking
      - Closes
    * - phi1
      - clk high, less the non-overlap gap
-     - right plates to vg, Cl2 onto vout2
+     - right plates to vg, Cl2's grounded plate to vss
    * - phi1d
      - phi1 with a later falling edge
      - left plates to vin, vmid and vout1
@@ -143,7 +143,7 @@ The clocks keep running during rst.
 Results
 -------
 
-Every figure below is from the sign-off run in .ci/run on a clean clone of commit f848d02, 2026-12-23 (`signoff run signoff/copsig.toml`, verdict SIGNOFF OPEN) on the schematic netlists with estimated wire loads. Nothing is extracted yet.
+Every figure below is from the sign-off run in .ci/run on a clean clone of commit e13947c, 2026-12-23 (`signoff run` on signoff/copsig.toml, verdict SIGNOFF OPEN with only the model, agreement, decimator and flow rows open, and on signoff/integrator1.toml, verdict SIGNOFF PASS). integrator1 is simulated from its layout, extracted for capacitance with parallel fingers merged (tools/merge_fingers.py), and every other cell from its schematic.
 
 Weighted-mean error of the bitstream (% FS, modulator bench, 200 cycles after reset, cycles 9 to 200 weighted):
 
@@ -156,25 +156,25 @@ Weighted-mean error of the bitstream (% FS, modulator bench, 200 cycles after re
      - xin = 0.6
      - Power (uW)
    * - tt
-     - 0.62
-     - 0.56
-     - 0.64
-     - 282.9
+     - 0.27
+     - 0.27
+     - 0.32
+     - 314.3
    * - ss_cold
-     - 0.43
-     - 0.51
-     - 0.48
-     - 262.9
+     - 0.27
+     - 0.24
+     - 0.27
+     - 292.4
    * - ss_hot
-     - 0.33
-     - 0.38
-     - 0.35
-     - 254.7
+     - 0.03
+     - 0.03
+     - 0.02
+     - 283.0
    * - ff_hot
-     - 0.62
-     - 0.67
-     - 0.67
-     - 303.6
+     - 0.03
+     - 0.05
+     - 0.08
+     - 337.1
 
 The specification's limit is 3% FS at every corner and 320 uW at tt. Power is vdd times the mean supply current over the measured cycles plus the ibias current.
 
@@ -191,39 +191,39 @@ In-band input-referred noise from 10 Hz to 1 kHz (uV rms, noise bench). This is 
      - Second integrator
      - Total
    * - tt
-     - 5.67
-     - 5.37
+     - 5.52
+     - 5.41
      - 6.09
      - 6.81
      - 0.97
-     - 12.06
+     - 12.00
    * - ss_cold
-     - 5.43
-     - 4.66
+     - 5.26
+     - 4.76
      - 5.02
      - 5.61
      - 0.75
-     - 10.42
+     - 10.37
    * - ss_hot
-     - 5.85
-     - 5.83
+     - 5.71
+     - 5.90
      - 6.22
      - 6.95
      - 0.93
-     - 12.49
+     - 12.46
    * - ff_hot
-     - 5.71
-     - 5.95
+     - 5.58
+     - 5.96
      - 7.14
      - 7.99
      - 1.22
-     - 13.57
+     - 13.53
 
-The limit is 20 uV rms. The stretch goal of 12 uV rms is missed at three corners, mostly by kT/C of the 0.11 pF MIM units that the reversal window asks for.
+The limit is 20 uV rms. The stretch goal of 12 uV rms is missed at tt (by 1 nV), ss_hot and ff_hot, mostly because of kT/C of the 0.11 pF MIM units that the reversal window asks for.
 
 .. image:: noise_tt.png
 
-Stability in each integrator's own feedback network, the worst over phi1 and phi2 and over output levels (stability1 at vout1 = 0.95 and 1.30 V, stability2 at vmid and vmid plus and minus 0.225 V):
+Stability in each integrator's own feedback network, the worst over phi1 and phi2 and over output levels (stability1 over vout1 from 0.95 to 1.30 V, stability2 over vmid plus and minus 0.15 V, both in 25 mV steps):
 
 .. list-table::
    :header-rows: 1
@@ -232,21 +232,29 @@ Stability in each integrator's own feedback network, the worst over phi1 and phi
      - Loop gain (dB)
      - Phase margin (deg)
      - Unity gain (MHz)
-   * - OTA1
-     - 66.0 (ss_hot)
-     - 66.3 (ff_hot)
-     - 5.41 (ss_hot)
-   * - OTA2
-     - 60.9 (ff_hot)
-     - 62.0 (ff_hot)
-     - 5.23 (ff_hot)
+   * - OTA1, integrator1 extracted
+     - 64.5 (ss_hot)
+     - 63.9 (ff_hot)
+     - 5.34 (ss_hot)
+   * - OTA2, schematic
+     - 64.1 (ff_hot), 63.5 at ff, 85 C, 1.62 V
+     - 66.2 (ff_hot)
+     - 5.75 (ff_hot)
 
-The comparator's offset sigma over 30 mismatch samples at tt is 2.93 mV (limit 15 mV), and it decides a 5 mV input within 0.70 ns at ss_cold. After a 20 us supply ramp with rst high the modulator settles in 0 cycles at every corner (startup bench), and through full-scale reversals vout1 stays within 1.021 to 1.282 V (steps bench, ss_cold). The clock generator's non-overlap gap is at least 8.1 ns and its delayed phases fall at least 5.4 ns late (ff_hot).
+OTA1's least saturation margins are 353 mV for the tail and 56 mV for the top mirror and sinks (ss_cold). On the drawn core alone (signoff/integrator1.toml) OTA1's loop gain is at least 64.5 dB, and the first integrator's input-referred offset at x = 0 over 30 mismatch samples at tt lies within -0.82 to +0.31% FS at the mean plus and minus 3 sigma. The comparator's offset sigma over 30 mismatch samples at tt is 3.29 mV (limit 15 mV), and it decides a 5 mV input within 0.50 ns at ss_cold. After a 20 us supply ramp with rst high the modulator settles in 0 cycles at every corner (startup bench), and through full-scale reversals vout1 stays within 1.015 to 1.295 V (steps bench, ss_cold), 5 mV inside the window. The clock generator's non-overlap gap is at least 8.2 ns, its delayed phases fall at least 5.4 ns late, and the strobe leads phi1d's rise by at least 7.7 ns (ff_hot).
 
 .. image:: modulator_tt.png
 
-The figures are drawn by tools/plot_datasheet.py from the same run.
+The figures are drawn by tools/plot_datasheet.py from the same run. The range crossings, run once outside CI, are in crossings.rst.
 
+Layout
+------
+
+integrator1 is drawn by layout/integrator1.tcl (`make layout`) from the kit's own devices in one row under one metal4 track per net: OTA1 with its pair in A B B A order and end dummies, the 44 MOS units in the order 10-1-10-1-1-10-1-10 with dummy rows above and below, the MIM array with Cs and Cr1 interleaved and ringed by dummies, and each switch beside the plate that it drives. The block covers 0.50 mm2, 2.65 mm by 0.19 mm. Its extraction adds 4,983 fF of wiring capacitance (integrator1.wiring_fF), most of it on the long vout1, cf1_g and sum1 tracks, and OTA1 was widened by about 10% to keep its unity-gain frequency above 5 MHz with that load (design notes). A two-dimensional arrangement would shorten those tracks.
+
+.. image:: integrator1_layout.png
+
+The image is drawn by tools/plot_layout.py (`make layout-plot`) from build/integrator1.gds.
 
 Changes from the 5 V design
 ---------------------------

@@ -40,7 +40,7 @@ def modulator():
     axes[2].plot(cycles, bit)
     axes[2].set_ylabel("bit (V)")
     axes[2].set_xlabel("cycle after reset")
-    figure.suptitle("Modulator at tt, xin = 0.6, schematic (modulator bench)")
+    figure.suptitle("Modulator at tt, xin = 0.6, integrator1 extracted (modulator bench)")
     save(figure, "modulator_tt.png")
 
 
@@ -52,7 +52,7 @@ def noise():
     axis.axvspan(10, 1e3, color="0.9")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("OTA1 input noise (nV/rtHz)")
-    axis.set_title("OTA1 in the phi2 network at tt, schematic (noise bench)")
+    axis.set_title("OTA1 in the phi2 network at tt, integrator1 extracted (noise bench)")
     save(figure, "noise_tt.png")
 
 

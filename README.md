@@ -22,34 +22,37 @@ Every capacitor samples on phi1 and gives its charge on phi2 through a parasitic
 
 ## Results
 
-All figures come from one run of `signoff run signoff/copsig.toml` (the sign-off run in .ci/run on a clean clone of commit f848d02, 2026-12-23, verdict SIGNOFF OPEN), on the schematic netlists with estimated wire loads. No layout is drawn yet, so nothing here is extracted. The worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) and inputs is given, with where it occurred.
+All figures come from one sign-off run, `signoff run` on signoff/copsig.toml and on signoff/integrator1.toml (the sign-off run in .ci/run on a clean clone of commit e13947c, 2026-12-23, verdicts SIGNOFF OPEN and SIGNOFF PASS). integrator1 is drawn, and every deck that holds it simulates its capacitance extraction with parallel fingers merged. Every other cell is simulated from its schematic. The worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) and inputs is given, with where it occurred.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Weighted-mean error, whole modulator, typical corner | at most 3% FS | 0.64% FS | tt, xin = 0.6 |
-| Weighted-mean error, every corner | at most 3% FS | 0.67% FS | ff_hot, xin = 0 |
-| Power at typical | at most 320 uW | 282.9 uW | tt, xin = 0.6 |
-| Start-up after a 20 us supply ramp | at most 8 cycles | 0 cycles | every corner |
-| OTA1 dc loop gain in feedback | at least 60 dB | 66.0 dB | ss_hot |
-| OTA1 phase margin | at least 60 deg | 66.3 deg | ff_hot |
-| OTA1 unity-gain frequency | at least 5 MHz | 5.41 MHz | ss_hot |
-| OTA2 dc loop gain in feedback | at least 60 dB | 60.9 dB | ff_hot |
-| OTA2 phase margin | at least 60 deg | 62.0 deg | ff_hot |
-| OTA2 unity-gain frequency | at least 5 MHz | 5.23 MHz | ff_hot |
-| Comparator offset sigma, 30 mismatch samples | at most 15 mV | 2.93 mV | tt |
-| In-band noise, 10 Hz to 1 kHz, estimate | at most 20 uV rms | 13.6 uV rms | ff_hot |
-| In-band noise, stretch | at most 12 uV rms | 13.6 uV rms, missed | ff_hot |
-| Peak SNDR, model | at least 74 dB | not built | |
-| Model against transistors | within 1% FS | not built | |
-| Decimator bench, reset test and flow | | not built | |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Weighted-mean error, whole modulator, typical corner | at most 3% FS | 0.32% FS | tt, xin = 0.6 | integrator1 extracted |
+| Weighted-mean error, every corner | at most 3% FS | 0.32% FS | tt, xin = 0.6 | integrator1 extracted |
+| Power at typical | at most 320 uW | 314.3 uW | tt, xin = 0.6 | integrator1 extracted |
+| Start-up after a 20 us supply ramp | at most 8 cycles | 0 cycles | every corner | integrator1 extracted |
+| OTA1 dc loop gain in feedback | at least 60 dB | 64.5 dB | ss_hot | integrator1 extracted |
+| OTA1 dc loop gain, drawn core alone | at least 60 dB | 64.5 dB | ss_hot | extracted |
+| OTA1 phase margin | at least 60 deg | 63.9 deg | ff_hot | integrator1 extracted |
+| OTA1 unity-gain frequency | at least 5 MHz | 5.34 MHz | ss_hot | integrator1 extracted |
+| OTA2 dc loop gain in feedback | at least 60 dB | 64.1 dB | ff_hot | schematic |
+| OTA2 phase margin | at least 60 deg | 66.2 deg | ff_hot | schematic |
+| OTA2 unity-gain frequency | at least 5 MHz | 5.75 MHz | ff_hot | schematic |
+| Comparator offset sigma, 30 mismatch samples | at most 15 mV | 3.29 mV | tt | schematic |
+| In-band noise, 10 Hz to 1 kHz, estimate | at most 20 uV rms | 13.5 uV rms | ff_hot | integrator1 extracted |
+| In-band noise, stretch | at most 12 uV rms | 13.5 uV rms, missed | ff_hot | integrator1 extracted |
+| Peak SNDR, model | at least 74 dB | not built | | model |
+| Model against transistors | within 1% FS | not built | | model |
+| Decimator bench, reset test and flow | | not built | | |
 
-The project's own rows hold at every corner as well: no wrong comparator decision and no late reference-select edge in any modulator run, vout1 within 1.060 to 1.195 V over cycles 9 to 200, vout1 within 1.021 to 1.282 V through full-scale reversals (steps bench, ss_cold), an OTA1 tail margin of at least 358 mV, a non-overlap gap of at least 8.1 ns, a delayed-phase delay of at least 5.4 ns and a comparator decision within 0.70 ns for 5 mV. The run printed the full table in build/signoff/copsig/spec/table.md. Items not met or not built are listed in signoff/pending.
+The project's own rows hold as well. The first integrator's input-referred offset at x = 0 on the drawn core alone lies within -0.82 to +0.31% FS at the mean plus and minus 3 sigma of 30 mismatch samples (limit plus and minus 0.9% FS). OTA2 keeps 63.5 dB at ff, 85 C, 1.62 V. No modulator run has a wrong comparator decision or a late reference-select edge. vout1 stays within 1.055 to 1.199 V over cycles 9 to 200, and within 1.015 to 1.295 V through full-scale reversals (steps bench, ss_cold), 5 mV inside the 1.3 V limit. OTA1's tail keeps 353 mV of saturation margin and its mirror and sinks 56 mV. The clock generator gives a non-overlap gap of at least 8.2 ns, delayed phases at least 5.4 ns late, and a strobe at least 7.7 ns ahead of phi1d, and the comparator decides 5 mV within 0.50 ns. DRC (KLayout's deck and Magic's) and LVS of integrator1 are clean, and its wiring is 4,983 fF. The three planted faults (the strobe moved to phi1, an inverted reset output, and Cs's plates swapped in the layout) are each caught. The full table is build/signoff/copsig/spec/table.md after a run. Items not met or not built are listed in signoff/pending. The range crossings, run once outside CI by `make crossings`, are recorded in doc/crossings.rst, where every binding row holds.
 
-In that run signoff took 1977 s (33 min) on 8 cores and the benches 244 CPU minutes. The longest bench run was the modulator at ss_cold with xin = 0, 1162 s of ngspice analysis time. An earlier whole run of the same circuits on the same day took 35 min 53 s. CI prints the CPU time of every bench from the run's logs.
+In that run `make check` took 821 s (13.7 minutes) on 8 cores, and the bench runs took 90.9 CPU minutes in all (ngspice analysis time, faults and both configurations included). The twelve modulator runs took 64 CPU minutes, the longest 359 s (ss_cold). A modulator run at tt took 285 s on a machine with nothing else running. CI prints the CPU time of every bench from the run's logs.
 
 ![Modulator at tt, xin = 0.6](doc/modulator_tt.png)
 
-The figures in doc/ are drawn by tools/plot_datasheet.py from that run's modulator and noise outputs.
+![integrator1 layout](doc/integrator1_layout.png)
+
+The modulator figure is drawn by tools/plot_datasheet.py from that run's modulator output, and the layout by tools/plot_layout.py from build/integrator1.gds.
 
 ## Tools
 
@@ -60,6 +63,7 @@ The project needs these on the machine. `.ci/run` installs the Python packages a
 | signoff | the project's sign-off command; it runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation, one thread a run |
 | xschem | netlists the leaf cells from cells/*.sch into build/ |
+| Magic, Netgen, KLayout | draw integrator1 from layout/integrator1.tcl, and extraction, LVS and DRC through signoff |
 | sky130A PDK at $PDK_ROOT | device models, standard cells and xschem symbols |
 | Python 3.11 with numpy and pytest | the measurement package in python/copsig and its tests |
 
@@ -68,7 +72,10 @@ The project needs these on the machine. `.ci/run` installs the Python packages a
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells and runs the modulator at tt with xin = 0.6, printing its figures |
-| `make check` | runs pytest, then `signoff run` on every configuration in signoff/ |
+| `make check` | runs pytest, draws and extracts integrator1, then `signoff run` on every configuration in signoff/ |
+| `make layout`, `make merged` | integrator1's GDS in build/, and its extraction with parallel fingers merged |
+| `make crossings` | each block's shortest bench once at the range crossings, written to doc/crossings.rst |
+| `make layout-plot` | redraws doc/integrator1_layout.png |
 
 `signoff sim signoff/copsig.toml BENCH --corner tt` runs one bench at one corner. Figures not yet met, and parts of the specification not built yet, are listed in signoff/pending, which CI prints.
 
@@ -77,8 +84,10 @@ The project needs these on the machine. `.ci/run` installs the Python packages a
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, and integrator1, integrator2 and copsig as SPICE |
+| layout/ | the Magic script that draws integrator1 |
 | benches/ | ngspice decks and their post scripts |
 | python/copsig/ | waveform reading, bitstream mean, noise and spectrum measurements, the ideal loop and unit counts |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and design notes |
+| tools/ | the merged-finger extraction, the crossings runner, the datasheet and layout plots, and the bench CPU table |
+| doc/ | datasheet, design review, design notes and the range crossings |
