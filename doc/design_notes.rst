@@ -147,9 +147,14 @@ Cl2 joined vout2 through a tg_m transmission gate, which at 1.62 V and -40 C has
 OTA2's gain at the fast, hot, low-supply crossing
 -------------------------------------------------
 
-At ff, 85 C, 1.62 V OTA2's dc loop gain was 59.5 dB at vout2 = 0.585 V in phi2, and its phi2 unity gain fell to 4.97 MHz once the gain was raised. The NMOS cascodes are now 21/3 (from 14/2) and the PMOS cascodes 80/2 (from 40/1), and the tail and sinks carry one more unit each (8 and 16 units), which keeps the output branch near 4.9 uA. The crossing gives 63.5 dB and 5.59 MHz over the modulator's output range (stability2 at ff_hot with vdd = 1.62 V), and it is kept as the row loop_gain_ota2_low_supply. Below about 0.56 V the NMOS cascode runs short of Vds and the gain falls, a level that no modulator run reaches.
+At ff, 85 C, 1.62 V OTA2's dc loop gain was 59.5 dB at vout2 = 0.585 V in phi2, and its phi2 unity gain fell to 4.97 MHz once the gain was raised. The NMOS cascodes are now 21/3 (from 14/2) and the PMOS cascodes 80/2 (from 40/1), and the tail and sinks carry one more unit each (8 and 16 units), which keeps the output branch near 4.9 uA. The crossing gives 63.5 dB and 5.59 MHz over the modulator's output range (stability2 at ff_hot with vdd = 1.62 V, schematic, confirmed by the sign-off run of e13947c), and it is kept as the row loop_gain_ota2_low_supply. Below about 0.56 V the NMOS cascode runs short of Vds and the gain falls, a level that no modulator run reaches.
 
 OTA1's mirror and sink margins
 ------------------------------
 
-OTA1's top mirror had 0.17 V of Vsd at ss_cold. Raising vbnc to give the sinks more room raises OTA2's folding node by the same amount, since the bias cell feeds both, and 30 mV cost OTA2 its gain below 0.7 V at the low-supply crossing, so the bias was left as it is. The full-context stability1 bench prints the least Vds - Vdsat of the top mirror and the sink stacks over the output window, taking each stack as one long device and by its top device, because the lower two devices of each stack share its gate and run in triode by design. The least is 56 mV, at ss_cold, held above 50 mV by the row mirror_margin.
+OTA1's top mirror had 0.17 V of Vsd at ss_cold. Raising vbnc to give the sinks more room raises OTA2's folding node by the same amount, since the bias cell feeds both, and 30 mV cost OTA2 its gain below 0.7 V at the low-supply crossing, so the bias was left as it is. The full-context stability1 bench prints the least Vds - Vdsat of the top mirror and the sink stacks over the output window, taking each stack as one long device and by its top device, because the lower two devices of each stack share its gate and run in triode by design. The least is 56 mV, at ss_cold, in the sign-off run in .ci/run on a clean clone of commit e13947c (integrator1 extracted), held above 50 mV by the row mirror_margin.
+
+dacdrv latch came out of the operating point metastable
+-------------------------------------------------------
+
+In one modulator run (tt, xin = -0.6, integrator1 extracted, a clean-clone sign-off run of commit 440cb09) select_changes was 1. The dc operating point had left the dacdrv latch's output dl at 1.146 V, between its stable states, and it resolved on the first strobe while phi2d was high, during reset. A rerun of the first two cycles with dl and phi1 saved showed it. The latch holds d through phi2, so a real latch powers up in one state and the startup bench, which ramps the supply, never saw this. The modulator and steps decks now start dl at 0, d's level at the operating point, with .ic, and the next clean-clone run (commit e13947c) gave no late select edge in any run.
