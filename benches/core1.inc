@@ -1,5 +1,5 @@
 * the bias cell in kit devices, so that the OTA currents track the corner. Its devices and nets
-* must stay those of build/bias.spice.
+* must stay those of build/bias.spice, which tests/test_core_bias.py checks.
 .subckt core_bias vdd vss ibias vbp vbpc vbn vbnc
 XMREF ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
