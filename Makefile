@@ -55,3 +55,8 @@ layout-plot: doc/integrator1_layout.png
 
 doc/integrator1_layout.png: build/integrator1.gds tools/plot_layout.py
 	$(PYTHON_EXE) tools/plot_layout.py $< $@
+
+.PHONY: flow
+
+flow:
+	bash flow/decimator.sh

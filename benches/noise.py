@@ -79,12 +79,12 @@ echo "caps $&cs $&cr1 $&cr2 $&cin2"
 op
 print v(vout1) v(sum1)
 noise v(vout1) vnoise dec 20 1 10meg
-setplot noise1
+setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata input_noise.txt inoise_spectrum
 noise v(sum1) vnoise dec 20 100 1g
-setplot noise3
+setplot previous
 wrdata summing_noise.txt onoise_spectrum
 .endc
 .end
@@ -109,14 +109,14 @@ def caps(log):
     sys.exit("ngspice printed no capacitances")
 
 
-def main():
-    directory = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    celsius = float(os.environ["SIGNOFF_TEMP"])
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       integrator2=INTEGRATOR2, vdd=vdd, vg=VG, vmid=vdd / 2, vrefp=vdd / 2 + 0.5,
-                       vrefn=vdd / 2 - 0.5, vcap=VCAP, shift=-(VCAP - VG))
-    log = ngspice(deck, directory)
+def deck(header, netlist, vdd):
+    return DECK.format(header=header, netlist=netlist, integrator2=INTEGRATOR2, vdd=vdd, vg=VG,
+                       vmid=vdd / 2, vrefp=vdd / 2 + 0.5, vrefn=vdd / 2 - 0.5, vcap=VCAP,
+                       shift=-(VCAP - VG))
+
+
+def estimate(directory, log, celsius):
+    """Noise terms in volts rms, input-referred, from the files that the deck wrote."""
     cs, cr1, cr2, cin2 = caps(log)
     gain = (cs + cr1) / cs
 
@@ -140,17 +140,27 @@ def main():
     shaping = np.trapezoid(4 * np.sin(np.pi * frequency / FS) ** 2, frequency) / (FS / 2)
     second = np.sqrt(charge * shaping) * cr1 / (c * cr2 * cs)
 
-    total = rss([ota_inband, ota_folded, ktc_cs, ktc_cr1, second])
-    print(f"cs_pf = {cs * 1e12:.4f}")
-    print(f"cr1_pf = {cr1 * 1e12:.4f}")
-    print(f"ota_inband_uv = {ota_inband * 1e6:.3f}")
-    print(f"ota_folded_uv = {ota_folded * 1e6:.3f}")
-    print(f"ktc_cs_uv = {ktc_cs * 1e6:.3f}")
-    print(f"ktc_cr1_uv = {ktc_cr1 * 1e6:.3f}")
-    print(f"second_integrator_uv = {second * 1e6:.3f}")
-    print(f"inband_uv = {total * 1e6:.3f}")
+    terms = {"cs_pf": cs * 1e12, "cr1_pf": cr1 * 1e12}
+    for name, value in (("ota_inband", ota_inband), ("ota_folded", ota_folded), ("ktc_cs", ktc_cs),
+                        ("ktc_cr1", ktc_cr1), ("second_integrator", second)):
+        terms[name] = value
+    terms["inband"] = rss([ota_inband, ota_folded, ktc_cs, ktc_cr1, second])
+    return terms
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    celsius = float(os.environ["SIGNOFF_TEMP"])
+    log = ngspice(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd), directory)
+    terms = estimate(directory, log, celsius)
+    print(f"cs_pf = {terms['cs_pf']:.4f}")
+    print(f"cr1_pf = {terms['cr1_pf']:.4f}")
+    for name in ("ota_inband", "ota_folded", "ktc_cs", "ktc_cr1", "second_integrator", "inband"):
+        print(f"{name}_uv = {terms[name] * 1e6:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -158,3 +158,23 @@ dacdrv latch came out of the operating point metastable
 -------------------------------------------------------
 
 In one modulator run (tt, xin = -0.6, integrator1 extracted, a clean-clone sign-off run of commit 440cb09) select_changes was 1. The dc operating point had left the dacdrv latch's output dl at 1.146 V, between its stable states, and it resolved on the first strobe while phi2d was high, during reset. A rerun of the first two cycles with dl and phi1 saved showed it. The latch holds d through phi2, so a real latch powers up in one state and the startup bench, which ramps the supply, never saw this. The modulator and steps decks now start dl at 0, d's level at the operating point, with .ic, and the next clean-clone run (commit e13947c) gave no late select edge in any run.
+
+The model's block decks in one ngspice process
+----------------------------------------------
+
+The model bench and the modulator bench load each block circuit in turn into one ngspice process (benches/blocks.py), so that a corner's parameters cost one process. Three things failed on the way. The noise deck selected its spectra by plot name (noise1, noise3), and with other circuits run first in the process the plots were numbered differently, so the deck now takes the plot before the current one. The comparators and OTA1 copies first shared one circuit, and with the kit's mismatch switched on the transient stopped at 0.3 ps with a time step too small on the bias cell's vbnc, so the OTA1 copies (operating point only) and the comparators (transient) are now separate circuits. The transistor run written by wrdata without ngspice's ten-digit setting repeated time points, which the waveform reader refuses, so every process that the benches start reads the same .spiceinit lines as signoff's own runs.
+
+Comparator offsets for the model
+--------------------------------
+
+The comparator bench ramps its input up and down over 250 strobes. Thirty mismatched comparators in one deck with a ramp of 0.5 mV a strobe took 232 s of CPU at tt, against a budget of 3 minutes for the whole model bench at one corner. The bench now finds each comparator's offset by successive approximation, six short transients from a fresh operating point with one strobe each, to 0.5 mV over plus and minus 16 mV, which takes 22 s. At tt the two gave the same offset for the instance checked (5.25 mV), and the 30 offsets have a sigma of 2.6 mV against 3.29 mV from the comparator bench's 30 separate samples.
+
+OTA output limits for the model
+-------------------------------
+
+An operating point of OTA1 or OTA2 with its input driven 50 mV apart gave an output at the rail (1.8 V at tt), because the output branch carries no load current there. The model's output limits are instead the levels on either side of the operating level where the open-loop gain falls to 10, from an ac analysis at each output level in 50 mV steps. Down to that gain an integrator still passes about 80% of each step, so the loop keeps integrating almost to the rails, as the steps bench shows vout2 doing.
+
+Step of vout1 per unit
+----------------------
+
+The charge deck's vout1 steps by 13.79 mV per unit of Cr1 Vr at tt on the drawn core, where Cr1 Vr divided by Cf1 from the 100 kHz small-signal values gives 13.13 mV. The 5% difference is not explained. The model takes the step from the transient, because vout1's range is what the model's step rows judge.

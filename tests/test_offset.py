@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from copsig import charge_error, offset_pct, selections
+from copsig import charge_error, offset_pct, selections, shared_step_errors
 
 STEP = 0.013
 ALTERNATING = np.tile([1, -1], 8)
@@ -74,3 +74,41 @@ def test_selections_both_lines_low_fails():
     seln = np.array([0.0, 1.8, 0.0, 1.8])
     with pytest.raises(ValueError, match="both low"):
         selections(time, selp, seln, time, 1.8)
+
+
+def loop_runs(errors, step, x_values, cycles=16):
+    outputs, chosen = [], []
+    for error, x in zip(errors, x_values):
+        u, state, selection = 0.0, 0.0, []
+        for _ in range(cycles):
+            d = 1 if state >= 0 else -1
+            u += 0.8 * x + error - d
+            state += u - d
+            selection.append(d)
+        selection = np.array(selection)
+        cycle = np.arange(cycles)
+        outputs.append(1.1 + step * ((0.8 * x + error) * cycle - np.cumsum(selection)))
+        chosen.append(selection)
+    return outputs, chosen
+
+
+def test_shared_step_separates_loop_patterns():
+    errors = [-0.002, 0.001, -0.004]
+    outputs, chosen = loop_runs(errors, 0.0138, [-0.6, 0.0, 0.6])
+    found, step = shared_step_errors(outputs, chosen)
+    np.testing.assert_allclose(found - 0.8 * np.array([-0.6, 0.0, 0.6]), errors, atol=1e-9)
+    assert step == pytest.approx(0.0138)
+
+
+def test_shared_step_refuses_a_falling_output():
+    outputs, chosen = loop_runs([0.0, 0.0], 0.0138, [-0.6, 0.6])
+    with pytest.raises(ValueError, match="expected a rise"):
+        shared_step_errors([2.2 - output for output in outputs], chosen)
+
+
+def test_shared_step_refuses_garbled_runs():
+    outputs, chosen = loop_runs([0.0, 0.0], 0.0138, [-0.6, 0.6])
+    with pytest.raises(ValueError, match="not finite"):
+        shared_step_errors([outputs[0], np.full(16, np.nan)], chosen)
+    with pytest.raises(ValueError, match="runs of outputs"):
+        shared_step_errors(outputs, chosen[:1])

@@ -57,3 +57,45 @@ def charge_error(vout1, selection, spread=0.1):
 def offset_pct(error, gain=NOMINAL_GAIN):
     """Input-referred offset in percent of full scale for a charge error per cycle."""
     return 100 * gain * error
+
+
+def shared_step_errors(outputs, selections, spread=0.1):
+    """Charge errors per cycle of several runs of one integrator that share its step.
+
+    Each run c is fitted to a_c + k e_c n - k sum(D), as in charge_error, with
+    one k for all runs, so that runs whose selections follow their input
+    still separate the drift from the step. Returns the errors e_c, in units
+    of Cr1 Vr, and k in volts per unit.
+    """
+    if len(outputs) != len(selections) or not outputs:
+        raise ValueError(f"{len(outputs)} runs of outputs for {len(selections)} of selections")
+    runs = len(outputs)
+    rows, values = [], []
+    for index, (vout1, selection) in enumerate(zip(outputs, selections)):
+        vout1 = np.asarray(vout1, dtype=float)
+        selection = np.asarray(selection)
+        if vout1.ndim != 1 or vout1.shape != selection.shape or vout1.size < 4:
+            raise ValueError(f"run {index}: {vout1.size} outputs for {selection.size} selections, at least 4 needed")
+        if not np.all(np.isfinite(vout1)):
+            raise ValueError(f"run {index}: output is not finite")
+        if not np.all(np.isin(selection, (-1, 1))):
+            raise ValueError(f"run {index}: selections must be +1 or -1")
+        cycle = np.arange(vout1.size, dtype=float)
+        block = np.zeros((vout1.size, 2 * runs + 1))
+        block[:, index] = 1
+        block[:, runs + index] = cycle
+        block[:, -1] = -np.cumsum(selection)
+        rows.append(block)
+        values.append(vout1)
+    design = np.vstack(rows)
+    measured = np.concatenate(values)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("selections do not separate the step from the drift")
+    fit, *_ = np.linalg.lstsq(design, measured, rcond=None)
+    step = fit[-1]
+    if step <= 0:
+        raise ValueError(f"output steps by {step * 1e3:.3g} mV per unit, expected a rise")
+    residual = measured - design @ fit
+    if np.sqrt(np.mean(residual**2)) > spread * step:
+        raise ValueError("output does not follow the integrator's steps")
+    return fit[runs:2 * runs] / step, step

@@ -1,0 +1,66 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
+
+
+def test_cv_fit_recovers_a_quadratic():
+    levels = blocks.GATE_LEVELS
+    dv = levels - blocks.VCAP
+    c0, k1, k2 = blocks.fit_cv(levels, 40e-12 * (1 + 0.2 * dv - 0.5 * dv**2))
+    assert (c0, k1, k2) == pytest.approx((40e-12, 0.2, -0.5), rel=1e-6)
+
+
+def gain_log(first, second):
+    return "\n".join(f"gain {level:g} {a} {b}"
+                     for level, a, b in zip(blocks.OUTPUT_LEVELS, first, second))
+
+
+def test_output_limits_each_side():
+    levels = blocks.OUTPUT_LEVELS
+    first = np.where((levels >= 0.4) & (levels <= 1.55), 8000.0, 3.0)
+    second = np.where((levels >= 0.3) & (levels <= 1.35), 9000.0, 5.0)
+    limits = blocks.output_limits(gain_log(first, second), (1.125, 0.9))
+    assert limits[0] == pytest.approx((0.4, 1.55))
+    assert limits[1] == pytest.approx((0.3, 1.35))
+
+
+def test_output_limits_need_every_level():
+    text = gain_log(np.ones(5), np.ones(5))
+    with pytest.raises(blocks.BlockError, match="output levels"):
+        blocks.output_limits(text, (1.125, 0.9))
+
+
+def mismatch_log(ota, comparator):
+    lines = [f"ota1_offset {k} {value}" for k, value in enumerate(ota)]
+    lines += [f"comparator_offset {k} {value - 2.5e-4} {value + 2.5e-4}" for k, value in enumerate(comparator)]
+    return "\n".join(lines)
+
+
+def test_mismatch_offsets_read_back():
+    ota = np.linspace(-1e-3, 1e-3, blocks.INSTANCES)
+    comparator = np.round(np.linspace(-5e-3, 4e-3, blocks.INSTANCES) / 5e-4) * 5e-4 + 2.5e-4
+    read_ota, read_comparator = blocks.mismatch_offsets(mismatch_log(ota, comparator), blocks.INSTANCES)
+    np.testing.assert_allclose(read_ota, ota)
+    np.testing.assert_allclose(read_comparator, comparator)
+
+
+def test_shared_draw_is_refused():
+    ota = np.full(blocks.INSTANCES, 3e-4)
+    comparator = np.linspace(-5e-3, 5e-3, blocks.INSTANCES)
+    with pytest.raises(blocks.BlockError, match="repeat"):
+        blocks.mismatch_offsets(mismatch_log(ota, comparator), blocks.INSTANCES)
+
+
+def test_missing_and_railed_offsets():
+    ota = np.linspace(-1e-3, 1e-3, blocks.INSTANCES)
+    comparator = np.linspace(-5e-3, 5e-3, blocks.INSTANCES)
+    with pytest.raises(blocks.BlockError, match="expected"):
+        blocks.mismatch_offsets(mismatch_log(ota[:-1], comparator), blocks.INSTANCES)
+    comparator[3] = blocks.SEARCH_SPAN - 2.5e-4
+    with pytest.raises(blocks.BlockError, match="outside"):
+        blocks.mismatch_offsets(mismatch_log(ota, comparator), blocks.INSTANCES)
