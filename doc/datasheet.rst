@@ -143,7 +143,219 @@ The clocks keep running during rst.
 Results
 -------
 
-Every figure below is from the sign-off run in .ci/run on a clean clone of commit e13947c, 2026-12-23 (`signoff run` on signoff/copsig.toml, verdict SIGNOFF OPEN with only the model, agreement, decimator and flow rows open, and on signoff/integrator1.toml, verdict SIGNOFF PASS). integrator1 is simulated from its layout, extracted for capacitance with parallel fingers merged (tools/merge_fingers.py), and every other cell from its schematic.
+Every figure below is from the sign-off run in .ci/run on a clean clone of commit 855fedc, 2026-12-23 (`signoff run` on signoff/copsig.toml and on signoff/integrator1.toml, both SIGNOFF PASS). integrator1 is simulated from its layout, extracted for capacitance with parallel fingers merged (tools/merge_fingers.py), and every other cell from its schematic. The model's figures come from the real-number model with parameters that the same bench simulated at its corner, and the decimator's from Icarus and the OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 18 16
+
+   * - Row of the specification
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Weighted-mean error, typical corner
+     - 3% FS
+     - 0.32% FS
+     - tt, xin = 0.6
+     - transistors, integrator1 extracted
+   * - Weighted-mean error, every corner
+     - 3% FS
+     - 0.32% FS
+     - tt, xin = 0.6
+     - transistors, integrator1 extracted
+   * - OTA1 dc loop gain in feedback
+     - 60 dB
+     - 64.5 dB
+     - ss_hot
+     - integrator1 extracted
+   * - OTA2 dc loop gain in feedback
+     - 60 dB
+     - 64.1 dB
+     - ff_hot
+     - schematic
+   * - OTA1 phase margin
+     - 60 deg
+     - 63.9 deg
+     - ff_hot
+     - integrator1 extracted
+   * - OTA2 phase margin
+     - 60 deg
+     - 66.2 deg
+     - ff_hot
+     - schematic
+   * - OTA1 unity-gain frequency
+     - 5 MHz
+     - 5.34 MHz
+     - ss_hot
+     - integrator1 extracted
+   * - OTA2 unity-gain frequency
+     - 5 MHz
+     - 5.75 MHz
+     - ff_hot
+     - schematic
+   * - Comparator offset sigma, 30 mismatch samples
+     - 15 mV
+     - 3.29 mV
+     - tt
+     - schematic
+   * - In-band noise, 10 Hz to 1 kHz
+     - 20 uV rms
+     - 13.5 uV rms
+     - ff_hot
+     - estimate, integrator1 extracted
+   * - In-band noise, stretch
+     - 12 uV rms
+     - 13.5 uV rms, missed
+     - ff_hot
+     - estimate, integrator1 extracted
+   * - Peak SNDR in 1 kHz
+     - 74 dB
+     - 88.5 dB
+     - ff_hot, -1 dBFS
+     - model
+   * - Peak SNDR, stretch
+     - 80 dB
+     - 88.5 dB
+     - ff_hot, -1 dBFS
+     - model
+   * - Power at typical
+     - 320 uW
+     - 314.3 uW
+     - tt, xin = 0.6
+     - transistors, integrator1 extracted
+   * - Start-up after a 20 us supply ramp
+     - 8 cycles
+     - 0 cycles
+     - every corner
+     - transistors, integrator1 extracted
+   * - Model against transistors on the weighted mean
+     - 1% FS
+     - 0.107% FS
+     - ff_hot, xin = 0 and 0.6
+     - model and transistors
+   * - Decimator bench failures
+     - 0
+     - 0
+     - one run
+     - Icarus
+   * - Unknown decimator output bits after reset
+     - 0
+     - 0
+     - one run
+     - Icarus
+   * - Decimator routing violations
+     - 0
+     - 0
+     - one run
+     - OpenROAD flow
+   * - Decimator setup slack, slow and fast, 5% derate
+     - 0 ns
+     - 8.87 ns
+     - slow
+     - OpenROAD flow
+   * - Decimator hold slack, slow and fast, 5% derate
+     - 0 ns
+     - 0.137 ns
+     - fast
+     - OpenROAD flow
+   * - OTA1 dc loop gain, drawn core alone
+     - 60 dB
+     - 64.5 dB
+     - ss_hot
+     - extracted
+
+The project's own rows, in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 18 14 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - First integrator offset at x = 0, mean plus and minus 3 sigma of 30 samples
+     - 0.9% FS
+     - -0.82 to +0.31% FS
+     - tt
+     - extracted, alone
+   * - Wrong comparator decisions
+     - 0
+     - 0
+     - every run
+     - transistors
+   * - Late reference-select edges
+     - 0
+     - 0
+     - every run
+     - transistors
+   * - vout1 over cycles 9 to 200
+     - 0.95 to 1.3 V
+     - 1.055 to 1.199 V
+     - ss_cold
+     - transistors
+   * - vout1 through full-scale reversals
+     - 0.95 to 1.3 V
+     - 1.015 to 1.295 V
+     - ss_cold
+     - transistors
+   * - vout1 of the model through steps between dc levels
+     - 0.95 to 1.3 V
+     - 0.974 to 1.254 V
+     - ss_hot
+     - model
+   * - OTA1 tail saturation margin
+     - 50 mV
+     - 353 mV
+     - ss_cold
+     - integrator1 extracted
+   * - OTA1 mirror and sink saturation margin
+     - 50 mV
+     - 56 mV
+     - ss_cold
+     - integrator1 extracted
+   * - OTA2 dc loop gain at ff, 85 C, 1.62 V
+     - 60 dB
+     - 63.5 dB
+     - ff_hot at 1.62 V
+     - schematic
+   * - Non-overlap gap
+     - 5 ns
+     - 8.2 ns
+     - ff_hot
+     - schematic
+   * - Delay of the delayed phases
+     - 3 ns
+     - 5.4 ns
+     - ff_hot
+     - schematic
+   * - Strobe ahead of phi1d
+     - 5 ns
+     - 7.7 ns
+     - ff_hot
+     - schematic
+   * - phi1 pulses in the first four cycles after rst
+     - 4
+     - 4
+     - every corner
+     - schematic
+   * - rst falling to the reset switches opening
+     - 20 ns
+     - 1.9 ns
+     - ss_hot
+     - schematic
+   * - Comparator load noise
+     - 0.1 mV rms
+     - 0.56 mV rms
+     - ss_cold
+     - schematic
+   * - Comparator decision for 5 mV
+     - 4 ns
+     - 0.50 ns
+     - ss_cold
+     - schematic
 
 Weighted-mean error of the bitstream (% FS, modulator bench, 200 cycles after reset, cycles 9 to 200 weighted):
 
@@ -247,6 +459,162 @@ OTA1's least saturation margins are 353 mV for the tail and 56 mV for the top mi
 
 The figures are drawn by tools/plot_datasheet.py from the same run. The range crossings, run once outside CI, are in crossings.rst.
 
+Model
+-----
+
+model/copsig_model.sv is a real-number SystemVerilog model that steps once per clock cycle:
+
+.. code-block:: text
+
+   D[n]  = sign(u2[n-1] + o2)
+   u1[n] = (1 - l1) u1[n-1] + g x[n-1] - D[n] + e0 + e1 x[n-1] + o1 + w[n]
+   u2[n] = (1 - l2) u2[n-1] + c u1[n-1] - D[n],  clipped at OTA2's output limits
+   vout1 = vcap + dv, where C0 (dv + k1 dv^2 / 2 + k2 dv^3 / 3) = u1 Cr1 Vr, clipped at OTA1's limits
+   vout2 = vmid + u2 Cr2 Vr / Cf2
+
+Its parameters come from block simulations at the corner of the run, made by benches/blocks.py in one ngspice process. They are listed below. The model bench (benches/model.py) adds o1, o2 and w, and the modulator bench leaves them at zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 24 24
+
+   * - Parameter
+     - Meaning and source
+     - tt
+     - Range over the corners
+   * - g
+     - Cs / Cr1, the MIM arrays at 100 kHz
+     - 0.800
+     - 0.800
+   * - c
+     - (Cin2 / Cf1) (Cr1 / Cr2), the MOS array at vcap and the MIM arrays
+     - 0.4994
+     - 0.4989 to 0.4996
+   * - l1, l2
+     - (Cs + Cr1) / (A1 Cf1) and (Cin2 + Cr2) / (A2 Cf2), with each OTA's open-loop dc gain at its operating level
+     - 5.9e-6, 2.0e-4
+     - 4.6e-6 to 9.4e-6, 2.0e-4 to 2.5e-4
+   * - e0, e1
+     - the first integrator's charge error per cycle, 16 nominal cycles of the drawn integrator1 at x = -0.6, 0 and 0.6, each with the selections that the ideal loop makes at its input
+     - -0.00185, 0.00000
+     - -0.00185 to +0.00016, -0.00003 to +0.00003
+   * - C0 Cr1 Vr, k1, k2
+     - vout1's step per unit from the same transient, and Cf1's C(V) from 0.85 to 1.40 V
+     - 13.8 mV, 0.22 /V, -0.49 /V2
+     - 12.1 to 15.8 mV
+   * - OTA limits
+     - output levels where the open-loop gain falls to 10
+     - 0.2 to 1.7 V (both)
+     - lower 0.15 to 0.25 V, upper 1.5 to 1.75 V
+   * - o1
+     - the largest OTA1 offset of 30 mismatched copies, as charge per cycle
+     - 0.90 mV
+     - 0.90 to 1.04 mV in magnitude (sigma 0.37 to 0.38 mV)
+   * - o2
+     - the largest comparator offset of 30 mismatched copies, by successive approximation to 0.5 mV
+     - 5.75 mV
+     - 5.25 to 7.75 mV (sigma 2.4 to 3.0 mV)
+   * - w
+     - white noise per cycle whose 10 Hz to 1 kHz part equals the noise estimate, seed 1
+     - 12.0 uV in band
+     - 10.4 to 13.5 uV
+
+The model bench runs a sine at 242 Hz (bin 31 of 2^16 cycles, after 2,048 cycles discarded) at amplitudes from -80 to 0 dBFS, where 0 dBFS is plus and minus 0.5 V, and takes SNDR from 10 Hz to 1 kHz with a Blackman-Harris window. The window spreads dc over the bins below 31 Hz, which are left out. The peak SNDR is 89.5 dB at tt, 89.9 dB at ss_cold, 88.8 dB at ss_hot and 88.5 dB at ff_hot, each at -1 or -2 dBFS, against the specification's 74 dB. Noise sets it: 13.5 uV rms in band against a -1 dBFS sine of 315 mV rms gives 87.4 dB, and the ideal loop alone gives about 99 dB.
+
+.. image:: model_sndr.png
+
+.. image:: model_spectrum.png
+
+The model's agreement with the transistors is taken in every modulator run, from the model run with noise and mismatch off at the same input for the same 200 cycles, with parameters simulated in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - xin = -0.6
+     - xin = 0
+     - xin = 0.6
+   * - tt
+     - 0.054
+     - 0.054
+     - 0.081
+   * - ss_cold
+     - 0.027
+     - 0.027
+     - 0.027
+   * - ss_hot
+     - 0.054
+     - 0.027
+     - 0.027
+   * - ff_hot
+     - 0.081
+     - 0.107
+     - 0.107
+
+The figures are 1.25 times the difference of the two weighted means, in % FS, against the specification's 1% FS. The weighted mean moves in steps of 2/9312, which is 0.027% FS, so each figure is one to four such steps. In a trial at tt and xin = 0.6 with the charge error set to zero in the model, the difference was 0.30% FS.
+
+The model bench also steps the input between every pair of levels from -1 to +1 FS, holding each for 10, 20 and 150 cycles, after the reversal sequence of the steps bench. vout1 stays within 0.974 to 1.254 V (ss_hot). At ss_cold the model's vout1 reaches 1.228 V where the steps bench on transistors reaches 1.295 V, because the model gives vout1 at the end of each phi2 and the bench takes the whole waveform.
+
+Decimator
+---------
+
+rtl/sinc3_decimator.sv is a sinc3 decimator by 256 for the bitstream. Its three integrators run at 512 kHz and its three differentiators at 2 kHz, in 26-bit two's complement. The dc gain is 2^24, so a bitstream of all ones reads +2^24 and all zeros -2^24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the modulator's 512 kHz clock
+   * - rst
+     - input, active high
+     - asynchronous reset, released on a rising edge of clk through two flip-flops
+   * - bit_in
+     - input
+     - the modulator's bit, 1 counting +1 and 0 counting -1, taken on clk's falling edge
+   * - word[25:0]
+     - output
+     - signed sinc3 output, xin = 1.25 word / 2^24
+   * - valid
+     - output
+     - high for one clk cycle in 256 when word is new
+
+The word set on rising edge k weighs the bits taken on the falling edges k-4 to k-769. The first three words after reset hold the reset state.
+
+The testbench (rtl/sinc3_decimator_tb.sv) drives the decimator from the model at dc levels of -1 to +1 FS, at +1.44 and -1.44 FS (unbroken runs of 9,214 ones and 9,191 zeros) and with a sine at 0.7 FS. It compares every word with a 766-tap sinc3 computed directly from the bits, and the mean of 32 words with the bitstream mean within 2/96. The reset test (rtl/sinc3_decimator_reset_tb.sv) asserts rst with the clock unknown, between edges, on an edge and as a short pulse, and counts unknown bits of word and valid after every edge and assertion. In the sign-off run both give 0.
+
+flow/decimator.sh takes the RTL through the stock OpenROAD flow for sky130hd (Yosys with slang, NUM_CORES = 1) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5% derate on cells and nets, and 0.2 ns and 0.05 ns of setup and hold uncertainty. rst is constrained as an asynchronous input with a 10 ns bound. The routed block has 194 flip-flops on a 184.5 um square die at about 45% utilisation, no routing violation, 8.87 ns of setup slack (the rst bound, register paths have hundreds of ns) and 0.137 ns of hold slack (removal at the fast corner). Timing is read from the routed design with its extracted parasitics, one corner at a time.
+
+Planted faults
+--------------
+
+Each is a patch in tests/faults/, applied by signoff to a copy of the project, and each was caught in the sign-off run, with the figures given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - strobe_on_phi1
+     - the comparator strobe taken from phi1 instead of phi2
+     - row strobe_lead at every corner
+   * - reset_polarity
+     - the clock generator's reset output inverted
+     - row reset_release at every corner
+   * - cs_plates_swapped
+     - Cs's plates swapped in the layout
+     - LVS of integrator1
+   * - ota2_short_cascodes
+     - OTA2's NMOS cascodes at L = 0.5 um instead of 3 um, which lowers OTA2's gain and so the model's l2
+     - row loop_gain_ota2 (58.0 dB at ff_hot, 59.98 dB at ss_hot)
+   * - differentiator_short
+     - the decimator's differentiators one bit short, so +2^24 wraps to -2^24
+     - row decimator_bench (67 failures)
+
 Layout
 ------
 
@@ -261,20 +629,35 @@ Changes from the 5 V design
 
 .. list-table::
    :header-rows: 1
+   :widths: 28 32 40
 
    * - 5 V design (Chapter IV, Structural Design, sections IV.2 to IV.6)
      - Copsig
+     - Reason
    * - 0.7 um digital CMOS at plus and minus 2.5 V
      - SKY130 at 1.62 to 1.98 V
+     - the process and supply of the power-management chip
    * - MOS capacitors in accumulation, biased by an extra clock phase
      - nfet_01v8_lvt gates in strong inversion, channels on the 0.25 V virtual ground, no extra phase
+     - at 1.8 V there is no room for an accumulation bias, and with the channel at 0.25 V the gate stays inverted over the 0.95 to 1.3 V window at every corner
    * - linear capacitors of metal and poly layers
      - cap_mim_m3_1
+     - the kit's linear capacitor
    * - Cref 1.6 pF, Cin 1.6 pF, Ci 6.4 pF
-     - Cs 0.86 pF, Cr1 1.08 pF, Cf1 40 MOS units (about 41 pF), sized by the 0.35 V window and kT/C
+     - Cs 0.86 pF, Cr1 1.08 pF, Cf1 40 MOS units (about 41 pF)
+     - full-scale reversals must keep vout1 in the 0.35 V window, which sets Cr1 Vr against Cf1, and kT/C sets the floor under Cs
+   * - Cref equal to Cin
+     - Cr1 = 1.25 Cs
+     - overload lies beyond full scale, as the specification asks
    * - Miller-type comparator with a latch
      - preamplified StrongARM latch with an SR latch
+     - it must decide 5 mV inside the 5 ns non-overlap gap at ss_cold
    * - four-phase clock at 1 MHz
      - four-phase clock at 512 kHz, OSR 256
+     - the specification's clock and band
    * - second integrator loaded only by its own network
      - Cl2 switched onto vout2 during phi1, when Cf2 alone closes OTA2's loop
+     - OTA2's phi1 phase margin was 36 to 45 degrees without it (design notes)
+   * - no decimator
+     - sinc3 decimator by 256 in 26-bit arithmetic
+     - the coulomb count needs a word at 2 kHz, and 26 bits keep a bitstream of all ones from wrapping

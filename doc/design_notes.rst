@@ -177,4 +177,9 @@ An operating point of OTA1 or OTA2 with its input driven 50 mV apart gave an out
 Step of vout1 per unit
 ----------------------
 
-The charge deck's vout1 steps by 13.79 mV per unit of Cr1 Vr at tt on the drawn core, where Cr1 Vr divided by Cf1 from the 100 kHz small-signal values gives 13.13 mV. The 5% difference is not explained. The model takes the step from the transient, because vout1's range is what the model's step rows judge.
+The charge deck's vout1 steps by 13.76 mV per unit of Cr1 Vr at tt on the drawn core (model bench in the sign-off run in .ci/run on a clean clone of commit 855fedc), where Cr1 Vr divided by Cf1 from the 100 kHz small-signal values gives 13.13 mV. The 5% difference is not explained. The model takes the step from the transient, because vout1's range is what the model's step rows judge.
+
+The first integrator's charge error followed the selection pattern
+------------------------------------------------------------------
+
+The charge deck first drove each copy of integrator1 with selections alternating every cycle, as the offset1 bench does. It gave -0.0000, -0.0018 and -0.0036 Cr1 Vr per cycle at x = -0.6, 0 and 0.6 (tt), and the model then differed from the transistors by 0.30% FS at xin = -0.6, where the transistor run's mean sat 0.0022 below the ideal. The error depends on the pattern of selections and not only on x, because each reference switch injects its own charge. Each copy is now driven with the selections that the ideal loop makes at its input, one shared step is fitted to all three copies, and the error is -0.0018 to -0.0019 at all three inputs. The difference at that run fell to 0.05% FS.

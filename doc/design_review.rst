@@ -89,5 +89,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who were given 
      - stability1 and noise, which hold vout1 through a dc path from cf1_g to sum1.
    * - The nominal runs shifted the bitstream mean by -0.0045 to -0.0054 at every input, which no capacitor or gain parameter explained.
      - serious
-     - The offset1 bench traced it to charge injection of the right-plate switches (-0.0048 Cr1 Vr per cycle at tt). Those switches are now tg_s, and the error is -0.0022 at tt. The model that must carry the remainder is not built yet.
-     - offset1, and the agreement row once the model is built (pending).
+     - The offset1 bench traced it to charge injection of the right-plate switches (-0.0048 Cr1 Vr per cycle at tt). Those switches are now tg_s, and the error is -0.0022 at tt. The model carries the remainder as an offset and slope per cycle, read from 16 nominal cycles of the drawn integrator1 at x = -0.6, 0 and 0.6 in one deck. Each copy is driven with the reference selections that the ideal loop makes at its input, because the error depends on the selection pattern. With strictly alternating selections the same deck gave a slope of -0.0030 per unit of x that the closed loop does not show.
+     - The agreement row at every corner and input.
+   * - Taking OTA1's and the comparator's offsets from 30-sample runs inside the model bench would cost about 27 CPU minutes a corner, and inside each of the twelve modulator runs about 320 more.
+     - serious
+     - The agreement run takes nominal parameters only. The model bench loads its block circuits into one ngspice process, with 30 OTA1 copies (operating point) and 30 comparators (six one-strobe transients of successive approximation) in one circuit each. Each copy draws its own mismatch, and the bench fails if two OTA1 copies give the same offset.
+     - The model bench's CPU time in .ci/run's table, and the pytest that feeds the offset reader a shared draw.
+   * - sinc3 by 256 has a gain of 2^24, so a bitstream of all ones (an input above 1.25 FS) gives +2^24, one past the 25-bit range, which reads as full negative scale and reverses the coulomb count.
+     - serious
+     - 26-bit arithmetic throughout the decimator.
+     - The decimator bench drives the decimator from the model at x = +1.44 and -1.44 (unbroken runs of 9,214 ones and 9,191 zeros) and checks that the words there read +2^24 and -2^24. The planted fault differentiator_short makes the differentiators 25 bits wide and fails decimator_bench.

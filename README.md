@@ -20,16 +20,22 @@ The integrators carry the MOS-capacitor technique of Chapter IV, Structural Desi
 
 Every capacitor samples on phi1 and gives its charge on phi2 through a parasitic-insensitive summing node. The comparator decides on phi2's falling edge, an SR latch holds the decision, and a latch in dacdrv that is transparent during phi1 only, inside phi2d's low time, passes it to the reference switches, so the reference selection never changes while phi2d connects them.
 
+## Model and decimator
+
+model/copsig_model.sv is a real-number SystemVerilog model of the loop that steps once per clock cycle. Its parameters (capacitor ratios, Cf1's C(V), both OTAs' gains and output limits, the first integrator's charge error per cycle, the worst mismatch offsets of OTA1 and the comparator, and the in-band noise) come from block simulations that benches/blocks.py runs in one ngspice process at the corner of the run. The model bench sweeps a sine in the 1 kHz band over 2^16 cycles for the peak SNDR, and every modulator run compares the model's weighted mean with the transistors' at the same input.
+
+rtl/sinc3_decimator.sv decimates the bitstream by 256 with a sinc3 filter in 26-bit arithmetic, giving a signed word at 2 kHz in which plus and minus 2^24 are the bitstream's extremes. Its testbench drives it from the model, and flow/decimator.sh takes it through the stock OpenROAD flow for sky130hd.
+
 ## Results
 
-All figures come from one sign-off run, `signoff run` on signoff/copsig.toml and on signoff/integrator1.toml (the sign-off run in .ci/run on a clean clone of commit e13947c, 2026-12-23, verdicts SIGNOFF OPEN and SIGNOFF PASS). integrator1 is drawn, and every deck that holds it simulates its capacitance extraction with parallel fingers merged. Every other cell is simulated from its schematic. The worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) and inputs is given, with where it occurred.
+All figures come from one sign-off run, `signoff run` on signoff/copsig.toml and on signoff/integrator1.toml (the sign-off run in .ci/run on a clean clone of commit 855fedc, 2026-12-23, both SIGNOFF PASS). integrator1 is drawn, and every deck that holds it simulates its capacitance extraction with parallel fingers merged. Every other cell is simulated from its schematic. The model takes its parameters from block simulations made in the same bench at the same corner. The worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) and inputs is given, with where it occurred.
 
-| Row | Limit | Worst | Where | Netlist |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Weighted-mean error, whole modulator, typical corner | at most 3% FS | 0.32% FS | tt, xin = 0.6 | integrator1 extracted |
-| Weighted-mean error, every corner | at most 3% FS | 0.32% FS | tt, xin = 0.6 | integrator1 extracted |
-| Power at typical | at most 320 uW | 314.3 uW | tt, xin = 0.6 | integrator1 extracted |
-| Start-up after a 20 us supply ramp | at most 8 cycles | 0 cycles | every corner | integrator1 extracted |
+| Weighted-mean error, whole modulator, typical corner | at most 3% FS | 0.32% FS | tt, xin = 0.6 | transistors, integrator1 extracted |
+| Weighted-mean error, every corner | at most 3% FS | 0.32% FS | tt, xin = 0.6 | transistors, integrator1 extracted |
+| Power at typical | at most 320 uW | 314.3 uW | tt, xin = 0.6 | transistors, integrator1 extracted |
+| Start-up after a 20 us supply ramp | at most 8 cycles | 0 cycles | every corner | transistors, integrator1 extracted |
 | OTA1 dc loop gain in feedback | at least 60 dB | 64.5 dB | ss_hot | integrator1 extracted |
 | OTA1 dc loop gain, drawn core alone | at least 60 dB | 64.5 dB | ss_hot | extracted |
 | OTA1 phase margin | at least 60 deg | 63.9 deg | ff_hot | integrator1 extracted |
@@ -40,19 +46,26 @@ All figures come from one sign-off run, `signoff run` on signoff/copsig.toml and
 | Comparator offset sigma, 30 mismatch samples | at most 15 mV | 3.29 mV | tt | schematic |
 | In-band noise, 10 Hz to 1 kHz, estimate | at most 20 uV rms | 13.5 uV rms | ff_hot | integrator1 extracted |
 | In-band noise, stretch | at most 12 uV rms | 13.5 uV rms, missed | ff_hot | integrator1 extracted |
-| Peak SNDR, model | at least 74 dB | not built | | model |
-| Model against transistors | within 1% FS | not built | | model |
-| Decimator bench, reset test and flow | | not built | | |
+| Peak SNDR in 1 kHz | at least 74 dB | 88.5 dB | ff_hot, -1 dBFS | model |
+| Peak SNDR, stretch | at least 80 dB | 88.5 dB | ff_hot, -1 dBFS | model |
+| Model against transistors on the weighted mean | within 1% FS | 0.107% FS | ff_hot, xin = 0 and 0.6 | model and transistors |
+| Decimator bench failures | 0 | 0 | one run | Icarus |
+| Unknown decimator output bits after reset | 0 | 0 | one run | Icarus |
+| Decimator routing violations | 0 | 0 | one run | OpenROAD flow |
+| Decimator setup slack, slow and fast, 5% derate | at least 0 ns | 8.87 ns | slow | OpenROAD flow |
+| Decimator hold slack, slow and fast, 5% derate | at least 0 ns | 0.137 ns | fast | OpenROAD flow |
 
-The project's own rows hold as well. The first integrator's input-referred offset at x = 0 on the drawn core alone lies within -0.82 to +0.31% FS at the mean plus and minus 3 sigma of 30 mismatch samples (limit plus and minus 0.9% FS). OTA2 keeps 63.5 dB at ff, 85 C, 1.62 V. No modulator run has a wrong comparator decision or a late reference-select edge. vout1 stays within 1.055 to 1.199 V over cycles 9 to 200, and within 1.015 to 1.295 V through full-scale reversals (steps bench, ss_cold), 5 mV inside the 1.3 V limit. OTA1's tail keeps 353 mV of saturation margin and its mirror and sinks 56 mV. The clock generator gives a non-overlap gap of at least 8.2 ns, delayed phases at least 5.4 ns late, and a strobe at least 7.7 ns ahead of phi1d, and the comparator decides 5 mV within 0.50 ns. DRC (KLayout's deck and Magic's) and LVS of integrator1 are clean, and its wiring is 4,983 fF. The three planted faults (the strobe moved to phi1, an inverted reset output, and Cs's plates swapped in the layout) are each caught. The full table is build/signoff/copsig/spec/table.md after a run. Items not met or not built are listed in signoff/pending. The range crossings, run once outside CI by `make crossings`, are recorded in doc/crossings.rst, where every binding row holds.
+The project's own rows hold as well. The first integrator's input-referred offset at x = 0 on the drawn core alone lies within -0.82 to +0.31% FS at the mean plus and minus 3 sigma of 30 mismatch samples (limit plus and minus 0.9% FS). OTA2 keeps 63.5 dB at ff, 85 C, 1.62 V. No modulator run has a wrong comparator decision or a late reference-select edge. vout1 stays within 1.055 to 1.199 V over cycles 9 to 200, within 1.015 to 1.295 V through full-scale reversals (steps bench, ss_cold), 5 mV inside the 1.3 V limit, and within 0.974 to 1.254 V in the model's steps between dc levels (ss_hot). OTA1's tail keeps 353 mV of saturation margin and its mirror and sinks 56 mV. The clock generator gives a non-overlap gap of at least 8.2 ns, delayed phases at least 5.4 ns late, and a strobe at least 7.7 ns ahead of phi1d, and the comparator decides 5 mV within 0.50 ns. DRC (KLayout's deck and Magic's) and LVS of integrator1 are clean, and its wiring is 4,983 fF. The five planted faults (the strobe moved to phi1, an inverted reset output, Cs's plates swapped in the layout, OTA2's cascodes too short, and the decimator's differentiators a bit short) are each caught. The full table is build/signoff/copsig/spec/table.md after a run, and doc/datasheet.rst gives every row with its source. signoff/pending lists what is not met or not built, and is empty. The range crossings, run once outside CI by `make crossings`, are recorded in doc/crossings.rst, where every binding row holds.
 
-In that run `make check` took 821 s (13.7 minutes) on 8 cores, and the bench runs took 90.9 CPU minutes in all (ngspice analysis time, faults and both configurations included). The twelve modulator runs took 64 CPU minutes, the longest 359 s (ss_cold). A modulator run at tt took 285 s on a machine with nothing else running. CI prints the CPU time of every bench from the run's logs.
+In that run `make check` took 1121 s (18.7 minutes) on 8 cores, and the bench runs took 111.3 CPU minutes in all (ngspice analysis time of the decks, and the CPU time that each command bench prints, faults and both configurations included). The twelve modulator runs, each with its block simulations and model run, took 73 CPU minutes, the longest 389 s (ss_cold, xin = 0.6). The model bench took 69 s a corner and the OpenROAD flow 221 s. CI prints the CPU time of every bench from the run's logs.
 
 ![Modulator at tt, xin = 0.6](doc/modulator_tt.png)
 
+![Model SNDR against amplitude](doc/model_sndr.png)
+
 ![integrator1 layout](doc/integrator1_layout.png)
 
-The modulator figure is drawn by tools/plot_datasheet.py from that run's modulator output, and the layout by tools/plot_layout.py from build/integrator1.gds.
+The modulator and model figures are drawn by tools/plot_datasheet.py from that run's bench outputs, and the layout by tools/plot_layout.py from build/integrator1.gds.
 
 ## Tools
 
@@ -65,6 +78,8 @@ The project needs these on the machine. `.ci/run` installs the Python packages a
 | xschem | netlists the leaf cells from cells/*.sch into build/ |
 | Magic, Netgen, KLayout | draw integrator1 from layout/integrator1.tcl, and extraction, LVS and DRC through signoff |
 | sky130A PDK at $PDK_ROOT | device models, standard cells and xschem symbols |
+| Icarus Verilog 13 | the real-number model and the decimator's testbenches |
+| Yosys with read_slang, OpenROAD and the OpenROAD flow scripts at $FLOW_HOME | the decimator from RTL to a routed sky130_fd_sc_hd layout |
 | Python 3.11 with numpy and pytest | the measurement package in python/copsig and its tests |
 
 ## Use
@@ -75,6 +90,7 @@ The project needs these on the machine. `.ci/run` installs the Python packages a
 | `make check` | runs pytest, draws and extracts integrator1, then `signoff run` on every configuration in signoff/ |
 | `make layout`, `make merged` | integrator1's GDS in build/, and its extraction with parallel fingers merged |
 | `make crossings` | each block's shortest bench once at the range crossings, written to doc/crossings.rst |
+| `make flow` | the decimator through the OpenROAD flow, printing its route violations and slacks |
 | `make layout-plot` | redraws doc/integrator1_layout.png |
 
 `signoff sim signoff/copsig.toml BENCH --corner tt` runs one bench at one corner. Figures not yet met, and parts of the specification not built yet, are listed in signoff/pending, which CI prints.
@@ -85,7 +101,10 @@ The project needs these on the machine. `.ci/run` installs the Python packages a
 |---|---|
 | cells/ | leaf cells as xschem schematics, and integrator1, integrator2 and copsig as SPICE |
 | layout/ | the Magic script that draws integrator1 |
-| benches/ | ngspice decks and their post scripts |
+| benches/ | ngspice decks, their post scripts, and the command benches (model, modulator, noise, decimator) |
+| model/ | the real-number SystemVerilog model of the loop and its file-driven testbench |
+| rtl/ | the sinc3 decimator and its two testbenches |
+| flow/ | the decimator's OpenROAD flow script, configuration and constraints |
 | python/copsig/ | waveform reading, bitstream mean, noise and spectrum measurements, the ideal loop and unit counts |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
