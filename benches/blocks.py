@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 import noise
-from copsig import (Clock, crossings, ideal_loop, read_wrdata, sample, selections,
+from copsig import (Clock, ideal_loop, phase_ends, read_wrdata, sample, selections,
                     shared_step_errors)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -446,13 +446,11 @@ def charge_errors(directory, vdd, k1, k2, gain_in):
     wave = read_wrdata(directory / "charge.txt", names)
     time = wave["time"]
 
-    falls = crossings(time, wave["v(xcell_0.phi2)"], vdd / 2, rising=False)
-    ends = []
-    for start in clock.starts(2, CHARGE_CYCLES + 1):
-        near = falls[abs(falls - start) < clock.period / 4]
-        if near.size != 1:
-            raise BlockError(f"{near.size} phi2 falling edges near {start:.4g} s")
-        ends.append(near[0] - 5e-9)
+    try:
+        ends = phase_ends(time, wave["v(xcell_0.phi2)"], vdd / 2, clock.starts(2, CHARGE_CYCLES + 1),
+                          5e-9, clock.period / 4)
+    except ValueError as error:
+        raise BlockError(f"phi2: {error}")
 
     outputs, chosen = [], []
     for index in range(count):

@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from copsig import Clock, charge_error, crossings, offset_pct, read_wrdata, sample, selections
+from copsig import Clock, charge_error, offset_pct, phase_ends, read_wrdata, sample, selections
 
 CLOCK = Clock(reset_edges=1)
 CYCLES = 16
@@ -15,13 +15,11 @@ def main():
     time = wave["time"]
 
     # vout1 just before phi2 opens, one reading per cycle
-    falls = crossings(time, wave["v(phi2)"], vdd / 2, rising=False)
-    ends = []
-    for start in CLOCK.starts(2, CYCLES + 1):
-        near = falls[abs(falls - start) < CLOCK.period / 4]
-        if near.size != 1:
-            raise SystemExit(f"{near.size} phi2 falling edges near the clock edge at {start:.4g} s")
-        ends.append(near[0] - LEAD)
+    try:
+        ends = phase_ends(time, wave["v(phi2)"], vdd / 2, CLOCK.starts(2, CYCLES + 1), LEAD,
+                          CLOCK.period / 4)
+    except ValueError as error:
+        raise SystemExit(f"phi2: {error}")
     vout1 = sample(time, wave["v(vout1)"], ends)
 
     # selection in the middle of each phi2

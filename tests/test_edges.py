@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from copsig import crossings, sample
+from copsig import crossings, phase_ends, sample
 
 TIME = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
 TRIANGLE = np.array([0.0, 1.0, 2.0, 1.0, 0.0])
@@ -38,3 +38,19 @@ def test_sample_outside_record():
         sample(TIME, TRIANGLE, [4.5])
     with pytest.raises(ValueError, match="outside"):
         sample(TIME, TRIANGLE, [-1.0])
+
+
+def test_phase_ends_before_each_fall():
+    time = np.arange(0, 10.01, 0.01)
+    phase = np.where((time % 2) < 1, 1.8, 0.0)
+    ends = phase_ends(time, phase, 0.9, [1.0, 3.0, 5.0], 0.1, 0.5)
+    np.testing.assert_allclose(ends, [0.9, 2.9, 4.9], atol=0.01)
+
+
+def test_phase_ends_needs_one_edge():
+    time = np.arange(0, 10.01, 0.01)
+    phase = np.where((time % 2) < 1, 1.8, 0.0)
+    with pytest.raises(ValueError, match="0 falling edges"):
+        phase_ends(time, phase, 0.9, [2.0], 0.1, 0.5)
+    with pytest.raises(ValueError, match="2 falling edges"):
+        phase_ends(time, phase, 0.9, [2.0], 0.1, 1.5)

@@ -1,5 +1,5 @@
 from .waveform import read_wrdata
-from .edges import crossings, sample
+from .edges import crossings, sample, phase_ends
 from .bitstream import (
     strobe_bits,
     weighted_mean,

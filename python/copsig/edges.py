@@ -24,3 +24,18 @@ def sample(time, value, at):
             f"the record {time[0]:.4g} to {time[-1]:.4g} s"
         )
     return np.interp(at, time, value)
+
+
+def phase_ends(time, phase, level, starts, lead, reach):
+    """Times lead before the falling edge of phase next to each start.
+
+    Exactly one falling edge must lie within reach of each start.
+    """
+    falls = crossings(time, phase, level, rising=False)
+    ends = []
+    for start in starts:
+        near = falls[np.abs(falls - start) < reach]
+        if near.size != 1:
+            raise ValueError(f"{near.size} falling edges near {start:.4g} s")
+        ends.append(near[0] - lead)
+    return np.array(ends)
