@@ -610,7 +610,7 @@ Each is a patch in tests/faults/, applied by signoff to a copy of the project, a
      - LVS of integrator1
    * - ota2_short_cascodes
      - OTA2's NMOS cascodes at L = 0.5 um instead of 3 um, which lowers OTA2's gain and so the model's l2
-     - row loop_gain_ota2 (58.0 dB at ff_hot, 59.98 dB at ss_hot)
+     - row loop_gain_ota2_low_supply (57.2 dB at ff, 85 C, 1.62 V in a trial run of stability2 on the patched netlists; in the sign-off run of 855fedc it was aimed at loop_gain_ota2, 58.0 dB at ff_hot)
    * - differentiator_short
      - the decimator's differentiators one bit short, so +2^24 wraps to -2^24
      - row decimator_bench (67 failures)
