@@ -1,5 +1,4 @@
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -117,6 +116,7 @@ end
 CHARGE = """copsig first integrator charge per cycle at three inputs
 .include {header}
 .include {netlist}
+.include {clocks}
 .param tclk={{1/512k}}
 
 * one drawn first integrator with its references, phases and next stage; x in full scale
@@ -141,29 +141,7 @@ iref 0 ibias 5u
 rref ibias 0 10meg
 xbias vdd 0 ibias vbp vbpc vbn vbnc bias
 
-* phases through 100 ohm, as the clock generator makes them at tt
-vphi1_src phi1_s 0 pulse(0 {vdd} {{tclk/2+10.5n}} 2n 2n {{tclk/2-12n}} {{tclk}})
-rphi1 phi1_s phi1 100
-vphi1b_src phi1b_s 0 pulse({vdd} 0 {{tclk/2+10.5n}} 2n 2n {{tclk/2-12n}} {{tclk}})
-rphi1b phi1b_s phi1b 100
-vphi1d_src phi1d_s 0 pulse(0 {vdd} {{tclk/2+10.5n}} 2n 2n {{tclk/2-5n}} {{tclk}})
-rphi1d phi1d_s phi1d 100
-vphi1db_src phi1db_s 0 pulse({vdd} 0 {{tclk/2+10.5n}} 2n 2n {{tclk/2-5n}} {{tclk}})
-rphi1db phi1db_s phi1db 100
-vphi2_src phi2_s 0 pulse(0 {vdd} 10.5n 2n 2n {{tclk/2-12n}} {{tclk}})
-rphi2 phi2_s phi2 100
-vphi2b_src phi2b_s 0 pulse({vdd} 0 10.5n 2n 2n {{tclk/2-12n}} {{tclk}})
-rphi2b phi2b_s phi2b 100
-vphi2d_src phi2d_s 0 pulse(0 {vdd} 10.5n 2n 2n {{tclk/2-5n}} {{tclk}})
-rphi2d phi2d_s phi2d 100
-vphi2db_src phi2db_s 0 pulse({vdd} 0 10.5n 2n 2n {{tclk/2-5n}} {{tclk}})
-rphi2db phi2db_s phi2db 100
-
-* rst falls in the low half before cycle 1
-vrst_src rst_s 0 pwl(0 {vdd} {{2.25*tclk}} {vdd} {{2.25*tclk+2n}} 0)
-rrst rst_s rst 100
-vrstb_src rstb_s 0 pwl(0 0 {{2.25*tclk}} 0 {{2.25*tclk+2n}} {vdd})
-rrstb rstb_s rstb 100
+xclocks phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst rstb core_clocks
 
 xi1 vdd 0 vin vmid vrefp vrefn vg vcap vout1 vout1 sum1 cin2_g cin2_ch
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb
@@ -175,15 +153,7 @@ xsg_cap vcap cin2_g phi2d phi2db vdd 0 tg_l
 xsrp_vg vg cin2_ch phi1 phi1b vdd 0 tg_m
 xsrp_sum cin2_ch sum2 phi2 phi2b vdd 0 tg_m
 
-* wire loads of the phase and select lines, as in copsig
-cw_phi1 phi1 0 150f
-cw_phi1b phi1b 0 150f
-cw_phi1d phi1d 0 150f
-cw_phi1db phi1db 0 150f
-cw_phi2 phi2 0 150f
-cw_phi2b phi2b 0 150f
-cw_phi2d phi2d 0 150f
-cw_phi2db phi2db 0 150f
+* wire loads of the select lines, as in copsig
 cw_selp selp 0 80f
 cw_selpb selpb 0 80f
 cw_seln seln 0 80f
@@ -324,7 +294,8 @@ def charge_deck(header, netlist, vdd):
                      + [f"v(sel{polarity}_{index})" for index in range(len(CHARGE_INPUTS)) for polarity in "pn"]
                      + [f"v(xcell_{index}.vout1)" for index in range(len(CHARGE_INPUTS))])
     stop = Clock(reset_edges=1).start(CHARGE_CYCLES + 2)
-    return CHARGE.format(header=header, netlist=netlist, vdd=vdd, vmid=vdd / 2,
+    return CHARGE.format(header=header, netlist=netlist, clocks=ROOT / "benches" / "core_clocks.inc",
+                         vdd=vdd, vmid=vdd / 2,
                          vrefp=vdd / 2 + VR, vrefn=vdd / 2 - VR, vg=VG, vcap=VCAP,
                          instances=instances, selects=selects, saved=saved, stop=f"{stop:.4e}")
 
@@ -507,13 +478,18 @@ def simulate(directory, header, netlist, vdd, celsius, mismatch=False, with_nois
 
     cs, cr1, cr2, cf2 = values["cs"], values["cr1"], values["cr2"], values["cf2"]
     gain_in = cs / cr1
+    errors, step = charge_errors(directory, vdd, k1, k2, gain_in)
+    slope, offset = np.polyfit(CHARGE_INPUTS, errors, 1)
     params = {
         "GAIN_IN": gain_in,
         "COUPLING": (cin2_mid / c0) * (cr1 / cr2),
         "LEAK1": (cs + cr1) / (values["ota1_gain"] * c0),
         "LEAK2": (cin2_mid + cr2) / (values["ota2_gain"] * cf2),
+        "ERROR_OFFSET": offset,
+        "ERROR_SLOPE": slope,
         "VCAP": VCAP,
-        "STEP1_V": cr1 * VR / c0,
+        # as the transient steps vout1, a few percent above Cr1 Vr / Cf1 at 100 kHz
+        "STEP1_V": step,
         "CV_K1": k1,
         "CV_K2": k2,
         "VOUT1_LOW": vout1_low,
@@ -523,12 +499,6 @@ def simulate(directory, header, netlist, vdd, celsius, mismatch=False, with_nois
         "VOUT2_LOW": vout2_low,
         "VOUT2_HIGH": vout2_high,
     }
-    errors, step = charge_errors(directory, vdd, k1, k2, gain_in)
-    slope, offset = np.polyfit(CHARGE_INPUTS, errors, 1)
-    params["ERROR_OFFSET"] = offset
-    params["ERROR_SLOPE"] = slope
-    # vout1 per unit as the transient steps it, which runs a few percent above Cr1 Vr / Cf1 at 100 kHz
-    params["STEP1_V"] = float(step)
 
     simulated = {
         "cs_pf": cs * 1e12, "cr1_pf": cr1 * 1e12, "cr2_pf": cr2 * 1e12, "cf2_pf": cf2 * 1e12,
@@ -539,8 +509,10 @@ def simulate(directory, header, netlist, vdd, celsius, mismatch=False, with_nois
         "vout2_limit_low_v": vout2_low, "vout2_limit_high_v": vout2_high,
     }
     for x, error in zip(CHARGE_INPUTS, errors):
-        simulated[f"charge_error_{x:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")] = error
+        sign = "m" if x < 0 else "p"
+        simulated[f"charge_error_{sign}{abs(x) * 10:02.0f}"] = error
     simulated["step_mv"] = step * 1e3
+    simulated["step_small_signal_mv"] = cr1 * VR / c0 * 1e3
 
     if with_noise:
         terms = noise.estimate(directory, log, celsius)
@@ -562,7 +534,3 @@ def simulate(directory, header, netlist, vdd, celsius, mismatch=False, with_nois
         params["OFFSET1"] = -(cs + cr1) * worst_ota / (cr1 * VR)
         params["OFFSET2"] = -worst_comparator / params["STEP2_V"]
     return params, simulated
-
-
-if __name__ == "__main__":
-    sys.exit("blocks.py is used by the model and modulator benches")

@@ -1,6 +1,7 @@
 drawn first integrator alone, offset at x = 0, reference selection alternating every cycle
 .include $ROOT/cells/integrator1.spice
 .include $ROOT/benches/core1.inc
+.include $ROOT/benches/core_clocks.inc
 
 .param tclk={1/512k}
 .param vmid={vdd/2}
@@ -25,25 +26,7 @@ rsum2 sum2_s sum2 1k
 iref 0 ibias 5u
 rref ibias 0 10meg
 
-* phases through 100 ohm, timed as the clock generator makes them at tt (50% points). Clock edges
-* are at tclk/2 + k tclk and tclk + k tclk. A phase falls 1.5 ns after its edge, the other phase
-* rises 10 ns later, and each delayed phase falls 7 ns after its own.
-vphi1_src phi1_s 0 pulse(0 {vdd} {tclk/2+10.5n} 2n 2n {tclk/2-12n} {tclk})
-rphi1 phi1_s phi1 100
-vphi1b_src phi1b_s 0 pulse({vdd} 0 {tclk/2+10.5n} 2n 2n {tclk/2-12n} {tclk})
-rphi1b phi1b_s phi1b 100
-vphi1d_src phi1d_s 0 pulse(0 {vdd} {tclk/2+10.5n} 2n 2n {tclk/2-5n} {tclk})
-rphi1d phi1d_s phi1d 100
-vphi1db_src phi1db_s 0 pulse({vdd} 0 {tclk/2+10.5n} 2n 2n {tclk/2-5n} {tclk})
-rphi1db phi1db_s phi1db 100
-vphi2_src phi2_s 0 pulse(0 {vdd} 10.5n 2n 2n {tclk/2-12n} {tclk})
-rphi2 phi2_s phi2 100
-vphi2b_src phi2b_s 0 pulse({vdd} 0 10.5n 2n 2n {tclk/2-12n} {tclk})
-rphi2b phi2b_s phi2b 100
-vphi2d_src phi2d_s 0 pulse(0 {vdd} 10.5n 2n 2n {tclk/2-5n} {tclk})
-rphi2d phi2d_s phi2d 100
-vphi2db_src phi2db_s 0 pulse({vdd} 0 10.5n 2n 2n {tclk/2-5n} {tclk})
-rphi2db phi2db_s phi2db 100
+xclocks phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst rstb core_clocks
 
 * reference selects on phi2d's edges, vrefp in odd cycles and vrefn in even ones
 vselp_src selp_s 0 pulse(0 {vdd} {tclk+10.5n} 2n 2n {tclk/2-5n} {2*tclk})
@@ -55,12 +38,6 @@ rseln seln_s seln 100
 vselnb_src selnb_s 0 pulse({vdd} 0 10.5n 2n 2n {tclk/2-5n} {2*tclk})
 rselnb selnb_s selnb 100
 
-* rst falls in the low half before cycle 1
-vrst_src rst_s 0 pwl(0 {vdd} {2.25*tclk} {vdd} {2.25*tclk+2n} 0)
-rrst rst_s rst 100
-vrstb_src rstb_s 0 pwl(0 0 {2.25*tclk} 0 {2.25*tclk+2n} {vdd})
-rrstb rstb_s rstb 100
-
 xbias vdd 0 ibias vbp vbpc vbn vbnc core_bias
 
 xi1 vdd 0 vin vmid vrefp vrefn vg vcap vout1 vout1 sum1 cin2_g cin2_ch
@@ -69,15 +46,7 @@ xi1 vdd 0 vin vmid vrefp vrefn vg vcap vout1 vout1 sum1 cin2_g cin2_ch
 xnext vdd 0 vout1 vcap vg sum2 cin2_g cin2_ch
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db next_stage
 
-* wire loads of the phase and select lines, as in copsig
-cw_phi1 phi1 0 150f
-cw_phi1b phi1b 0 150f
-cw_phi1d phi1d 0 150f
-cw_phi1db phi1db 0 150f
-cw_phi2 phi2 0 150f
-cw_phi2b phi2b 0 150f
-cw_phi2d phi2d 0 150f
-cw_phi2db phi2db 0 150f
+* wire loads of the select lines, as in copsig
 cw_selp selp 0 80f
 cw_selpb selpb 0 80f
 cw_seln seln 0 80f

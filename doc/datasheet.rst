@@ -551,7 +551,7 @@ The model's agreement with the transistors is taken in every modulator run, from
      - 0.107
      - 0.107
 
-The figures are 1.25 times the difference of the two weighted means, in % FS, against the specification's 1% FS. The weighted mean moves in steps of 2/9312, which is 0.027% FS, so each figure is one to four such steps. In a trial at tt and xin = 0.6 with the charge error set to zero in the model, the difference was 0.30% FS.
+The figures are 1.25 times the difference of the two weighted means, in % FS, against the specification's 1% FS. The weighted mean moves in steps of 2/9312, which is 0.027% FS, so each figure is one to four such steps. With the charge error set to zero, the model differed by 0.30% FS from the modulator run at tt, xin = 0.6, that `make` ran on commit 7427bd4 (integrator1 extracted), with the other parameters from the block circuits at tt.
 
 The model bench also steps the input between every pair of levels from -1 to +1 FS, holding each for 10, 20 and 150 cycles, after the reversal sequence of the steps bench. vout1 stays within 0.974 to 1.254 V (ss_hot). At ss_cold the model's vout1 reaches 1.228 V where the steps bench on transistors reaches 1.295 V, because the model gives vout1 at the end of each phi2 and the bench takes the whole waveform.
 

@@ -162,17 +162,17 @@ In one modulator run (tt, xin = -0.6, integrator1 extracted, a clean-clone sign-
 The model's block decks in one ngspice process
 ----------------------------------------------
 
-The model bench and the modulator bench load each block circuit in turn into one ngspice process (benches/blocks.py), so that a corner's parameters cost one process. Three things failed on the way. The noise deck selected its spectra by plot name (noise1, noise3), and with other circuits run first in the process the plots were numbered differently, so the deck now takes the plot before the current one. The comparators and OTA1 copies first shared one circuit, and with the kit's mismatch switched on the transient stopped at 0.3 ps with a time step too small on the bias cell's vbnc, so the OTA1 copies (operating point only) and the comparators (transient) are now separate circuits. The transistor run written by wrdata without ngspice's ten-digit setting repeated time points, which the waveform reader refuses, so every process that the benches start reads the same .spiceinit lines as signoff's own runs.
+The model bench and the modulator bench load each block circuit in turn into one ngspice process (benches/blocks.py), so that a corner's parameters cost one process. Three things failed on the way. The noise deck selected its spectra by plot name (noise1, noise3), and with other circuits run first in the process the plots were numbered differently (model bench at tt by signoff sim, which stopped with no such plot), so the deck now takes the plot before the current one. The comparators and OTA1 copies first shared one circuit, and with the kit's mismatch switched on the transient stopped at 0.3 ps with a time step too small on the bias cell's vbnc, so the OTA1 copies (operating point only) and the comparators (transient) are now separate circuits. The transistor run written by wrdata without ngspice's ten-digit setting repeated time points (modulator bench at tt, xin = -0.6, by signoff sim), which the waveform reader refuses, so every process that the benches start reads the same .spiceinit lines as signoff's own runs.
 
 Comparator offsets for the model
 --------------------------------
 
-The comparator bench ramps its input up and down over 250 strobes. Thirty mismatched comparators in one deck with a ramp of 0.5 mV a strobe took 232 s of CPU at tt, against a budget of 3 minutes for the whole model bench at one corner. The bench now finds each comparator's offset by successive approximation, six short transients from a fresh operating point with one strobe each, to 0.5 mV over plus and minus 16 mV, which takes 22 s. At tt the two gave the same offset for the instance checked (5.25 mV), and the 30 offsets have a sigma of 2.6 mV against 3.29 mV from the comparator bench's 30 separate samples.
+The comparator bench ramps its input up and down over 250 strobes. Thirty mismatched comparators in one deck with a ramp of 0.5 mV a strobe took 232 s of CPU at tt (the mismatch circuit alone in ngspice, schematic, seed 1), against a budget of 3 minutes for the whole model bench at one corner. The bench now finds each comparator's offset by successive approximation, six short transients from a fresh operating point with one strobe each, to 0.5 mV over plus and minus 16 mV, which took 22 s in the same setting. The two gave the same offset for the instance checked (5.25 mV). In the sign-off run in .ci/run on a clean clone of commit 855fedc the 30 offsets have a sigma of 2.6 mV at tt, against 3.29 mV from the comparator bench's 30 separate samples in that run.
 
 OTA output limits for the model
 -------------------------------
 
-An operating point of OTA1 or OTA2 with its input driven 50 mV apart gave an output at the rail (1.8 V at tt), because the output branch carries no load current there. The model's output limits are instead the levels on either side of the operating level where the open-loop gain falls to 10, from an ac analysis at each output level in 50 mV steps. Down to that gain an integrator still passes about 80% of each step, so the loop keeps integrating almost to the rails, as the steps bench shows vout2 doing.
+An operating point of OTA1 or OTA2 with its input driven 50 mV apart gave an output at the rail (1.8 V at tt, the first model bench run by signoff sim, schematic OTAs), because the output branch carries no load current there. The model's output limits are instead the levels on either side of the operating level where the open-loop gain falls to 10, from an ac analysis at each output level in 50 mV steps. Down to that gain an integrator still passes about 80% of each step, so the loop keeps integrating almost to the rails, as the steps bench shows vout2 doing.
 
 Step of vout1 per unit
 ----------------------
@@ -182,4 +182,4 @@ The charge deck's vout1 steps by 13.76 mV per unit of Cr1 Vr at tt on the drawn 
 The first integrator's charge error followed the selection pattern
 ------------------------------------------------------------------
 
-The charge deck first drove each copy of integrator1 with selections alternating every cycle, as the offset1 bench does. It gave -0.0000, -0.0018 and -0.0036 Cr1 Vr per cycle at x = -0.6, 0 and 0.6 (tt), and the model then differed from the transistors by 0.30% FS at xin = -0.6, where the transistor run's mean sat 0.0022 below the ideal. The error depends on the pattern of selections and not only on x, because each reference switch injects its own charge. Each copy is now driven with the selections that the ideal loop makes at its input, one shared step is fitted to all three copies, and the error is -0.0018 to -0.0019 at all three inputs. The difference at that run fell to 0.05% FS.
+The charge deck first drove each copy of integrator1 with selections alternating every cycle, as the offset1 bench does. It gave -0.0000, -0.0018 and -0.0036 Cr1 Vr per cycle at x = -0.6, 0 and 0.6 (tt, integrator1 extracted), and the model then differed from the transistors by 0.30% FS at xin = -0.6 (modulator bench at tt by signoff sim), where the transistor run's mean sat 0.0022 below the ideal. The error depends on the pattern of selections and not only on x, because each reference switch injects its own charge. Each copy is now driven with the selections that the ideal loop makes at its input, one shared step is fitted to all three copies, and the error is -0.0018 to -0.0019 at all three inputs. Against the same transistor run the difference fell to 0.05% FS, and the sign-off run of 855fedc gives 0.027 to 0.107% FS over every corner and input.

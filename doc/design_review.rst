@@ -81,8 +81,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who were given 
      - .ci/run's table of CPU time for every bench run, faults included, and the README's whole-run figure.
    * - Faults aimed at modulator rows would rerun twelve modulator runs.
      - serious for CI
-     - The circuit faults are aimed at clockgen rows and the layout fault at LVS.
-     - The faults check of both configurations.
+     - The circuit faults are aimed at clockgen rows and at the single-corner stability2 row loop_gain_ota2_low_supply, the layout fault at LVS and the logic fault at the decimator bench.
+     - The faults check of both configurations, and .ci/run's CPU table, which lists each fault's runs.
    * - A bench of the drawn core could not set its operating point, because sum1 reaches only capacitors in both phases.
      - serious
      - sum1 is a port of integrator1, joined to nothing above.

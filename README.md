@@ -55,9 +55,9 @@ All figures come from one sign-off run, `signoff run` on signoff/copsig.toml and
 | Decimator setup slack, slow and fast, 5% derate | at least 0 ns | 8.87 ns | slow | OpenROAD flow |
 | Decimator hold slack, slow and fast, 5% derate | at least 0 ns | 0.137 ns | fast | OpenROAD flow |
 
-The project's own rows hold as well. The first integrator's input-referred offset at x = 0 on the drawn core alone lies within -0.82 to +0.31% FS at the mean plus and minus 3 sigma of 30 mismatch samples (limit plus and minus 0.9% FS). OTA2 keeps 63.5 dB at ff, 85 C, 1.62 V. No modulator run has a wrong comparator decision or a late reference-select edge. vout1 stays within 1.055 to 1.199 V over cycles 9 to 200, within 1.015 to 1.295 V through full-scale reversals (steps bench, ss_cold), 5 mV inside the 1.3 V limit, and within 0.974 to 1.254 V in the model's steps between dc levels (ss_hot). OTA1's tail keeps 353 mV of saturation margin and its mirror and sinks 56 mV. The clock generator gives a non-overlap gap of at least 8.2 ns, delayed phases at least 5.4 ns late, and a strobe at least 7.7 ns ahead of phi1d, and the comparator decides 5 mV within 0.50 ns. DRC (KLayout's deck and Magic's) and LVS of integrator1 are clean, and its wiring is 4,983 fF. The five planted faults (the strobe moved to phi1, an inverted reset output, Cs's plates swapped in the layout, OTA2's cascodes too short, and the decimator's differentiators a bit short) are each caught. The full table is build/signoff/copsig/spec/table.md after a run, and doc/datasheet.rst gives every row with its source. signoff/pending lists what is not met or not built, and is empty. The range crossings, run once outside CI by `make crossings`, are recorded in doc/crossings.rst, where every binding row holds.
+The project's own rows hold as well. The first integrator's input-referred offset at x = 0 on the drawn core alone lies within -0.82 to +0.31% FS at the mean plus and minus 3 sigma of 30 mismatch samples (limit plus and minus 0.9% FS). OTA2 keeps 63.5 dB at ff, 85 C, 1.62 V. No modulator run has a wrong comparator decision or a late reference-select edge. vout1 stays within 1.055 to 1.199 V over cycles 9 to 200, within 1.015 to 1.295 V through full-scale reversals (steps bench, ss_cold), 5 mV inside the 1.3 V limit, and within 0.974 to 1.254 V in the model's steps between dc levels (ss_hot). OTA1's tail keeps 353 mV of saturation margin and its mirror and sinks 56 mV. The clock generator gives a non-overlap gap of at least 8.2 ns, delayed phases at least 5.4 ns late, and a strobe at least 7.7 ns ahead of phi1d, and the comparator decides 5 mV within 0.50 ns. DRC (KLayout's deck and Magic's) and LVS of integrator1 are clean, and its wiring is 4,983 fF. The five planted faults (the strobe moved to phi1, an inverted reset output, Cs's plates swapped in the layout, OTA2's cascodes too short, and the decimator's differentiators a bit short) are each caught. The full table is build/signoff/copsig/spec/table.md after a run, and doc/datasheet.rst gives every row with its source. signoff/pending lists what is not met or not built, and holds only the missed noise stretch row. The range crossings, run once outside CI by `make crossings`, are recorded in doc/crossings.rst, where every binding row holds.
 
-In that run `make check` took 1121 s (18.7 minutes) on 8 cores, and the bench runs took 111.3 CPU minutes in all (ngspice analysis time of the decks, and the CPU time that each command bench prints, faults and both configurations included). The twelve modulator runs, each with its block simulations and model run, took 73 CPU minutes, the longest 389 s (ss_cold, xin = 0.6). The model bench took 69 s a corner and the OpenROAD flow 221 s. CI prints the CPU time of every bench from the run's logs. These CPU figures depend on the load of the machine: a second clean-clone run of the same benches (commit 61c5dd8) took 129.0 CPU minutes and 1313 s, with every bench 10 to 20% slower, and a modulator run at tt with little else running took 289 s against 383 s inside the sign-off run. The OTA2 fault has since been aimed at the single-corner row loop_gain_ota2_low_supply, which saves three of its four stability2 runs.
+In that run `make check` took 1121 s (18.7 minutes) on 8 cores, and the bench runs took 111.3 CPU minutes in all (ngspice analysis time of the decks, and the CPU time that each command bench prints, faults and both configurations included). The twelve modulator runs, each with its block simulations and model run, took 73 CPU minutes, the longest 389 s (ss_cold, xin = 0.6). The model bench took 69 s a corner and the OpenROAD flow 221 s. CI prints the CPU time of every bench from the run's logs. These CPU figures depend on the load of the machine: a second clean-clone run of the same benches (commit 61c5dd8) took 129.0 CPU minutes and 1313 s, with every bench 10 to 20% slower, and the modulator run at tt, xin = 0.6, that `make` ran on commit 7427bd4 with little else on the machine took 289 s against 383 s inside the sign-off run. The OTA2 fault has since been aimed at the single-corner row loop_gain_ota2_low_supply, which saves three of its four stability2 runs.
 
 ![Modulator at tt, xin = 0.6](doc/modulator_tt.png)
 
