@@ -166,7 +166,7 @@ cw_selnb selnb 0 80f
 
 .save {saved}
 * tight reltol, because the drift read from vout1 is near 0.1 mV a cycle
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 tran 2n {stop} 0 50n
 set wr_singlescale
@@ -207,6 +207,7 @@ xmbias vbc vbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 
 {instances}
 
+.options klu
 .control
 * tight reltol, because at the default the latch resolves inputs of a few mV wrongly
 option reltol=1e-4

@@ -26,6 +26,7 @@ cstb strobe 0 0.1p
 crst rsto 0 2p
 crstb rstob 0 2p
 
+.options klu
 .control
 tran 0.1n 9.0u 0 0.25n
 

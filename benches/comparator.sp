@@ -30,6 +30,7 @@ xdut vdd vss inp inn clk q qb vbn comparator
 cq q 0 5f
 cqb qb 0 5f
 
+* the sparse solver stays, because KLU breaks the .noise below
 .control
 * tight reltol, because at the default the latch resolves inputs of a few mV wrongly
 option reltol=1e-4

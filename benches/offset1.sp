@@ -62,7 +62,7 @@ cw_strobe strobe 0 20f
 
 .save v(vout1) v(phi2) v(selp) v(seln)
 * tight reltol, because the drift read from vout1 is near 0.1 mV a cycle
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 tran 2n 36.2u 0 50n
 set wr_singlescale

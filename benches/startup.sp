@@ -34,7 +34,7 @@ cbit bit 0 20f
 
 .save v(bit) v(clk) v(xdut.vout1) v(xdut.phi1)
 * reltol below the default, because at the default the latches flip numerically on a long time step
-.options method=trap reltol=3e-4
+.options method=trap reltol=3e-4 klu
 .control
 tran 2n 116.3u 0 20n
 set wr_singlescale

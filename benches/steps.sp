@@ -13,7 +13,7 @@ vin_src vin_s 0 pwl(0 {vmid+0.5} {15.25*tclk} {vmid+0.5} {15.25*tclk+2n} {vmid-0
 .ic v(xdut.xdac.dl)=0
 .save v(clk) v(xdut.vout1) v(xdut.vout2)
 * reltol below the default, because at the default the latches flip numerically on a long time step
-.options method=trap reltol=3e-4
+.options method=trap reltol=3e-4 klu
 .control
 tran 2n 108.4u 0 20n
 set wr_singlescale
