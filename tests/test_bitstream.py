@@ -13,6 +13,17 @@ def test_strobe_bits_split_at_half_supply():
     np.testing.assert_array_equal(strobe_bits(time, value, [0, 1, 2, 3], vdd=1.8), [-1, -1, 1, 1])
 
 
+@pytest.mark.parametrize("where", ["value", "time", "strobe"])
+def test_strobe_bits_refuse_nan(where):
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.89, 0.91, 1.8])
+    strobes = np.array([0.0, 1.0, 2.0, 3.0])
+    # a nan value compares low and would read as a -1 bit
+    {"value": value, "time": time, "strobe": strobes}[where][2] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        strobe_bits(time, value, strobes, vdd=1.8)
+
+
 def test_mean_discards_first_eight_cycles():
     bits = np.ones(200)
     bits[:8] = -1
@@ -35,6 +46,20 @@ def test_mean_triangular_weights(cycle, weight):
 def test_mean_needs_200_cycles():
     with pytest.raises(ValueError, match="199 cycles"):
         weighted_mean(np.ones(199))
+
+
+@pytest.mark.parametrize("bad", [0, 0.5, 2, np.nan])
+def test_mean_needs_bits_of_plus_and_minus_one(bad):
+    bits = np.ones(200)
+    bits[150] = bad
+    with pytest.raises(ValueError, match="exactly \\+1 or -1"):
+        weighted_mean(bits)
+
+
+def test_mean_refuses_bits_of_zero_and_one():
+    # 0/1 bits would give a finite mean near (1 + x) / 2
+    with pytest.raises(ValueError, match="exactly \\+1 or -1"):
+        weighted_mean(np.tile([0, 1], 100))
 
 
 def test_mean_error_pct():

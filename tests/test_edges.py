@@ -40,6 +40,14 @@ def test_sample_outside_record():
         sample(TIME, TRIANGLE, [-1.0])
 
 
+@pytest.mark.parametrize("where", ["value", "time", "at"])
+def test_sample_refuses_nan(where):
+    time, value, at = TIME.copy(), TRIANGLE.copy(), np.array([0.5, 2.5])
+    {"value": value, "time": time, "at": at}[where][1] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        sample(time, value, at)
+
+
 def test_phase_ends_before_each_fall():
     time = np.arange(0, 10.01, 0.01)
     phase = np.where((time % 2) < 1, 1.8, 0.0)

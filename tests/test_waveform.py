@@ -48,3 +48,12 @@ def test_missing_vector():
 def test_garbled_file(tmp_path, text, message):
     with pytest.raises(ValueError, match=message):
         read_wrdata(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wave_nan.txt", "row 4 holds nan for v\\(a\\)"),
+    ("wave_inf_time.txt", "row 5 holds inf for time"),
+])
+def test_values_and_times_must_be_finite(case, message):
+    with pytest.raises(ValueError, match=message):
+        read_wrdata(CASES / case)

@@ -8,7 +8,12 @@ NOMINAL_GAIN = 1.25
 
 
 def strobe_bits(time, value, strobes, vdd):
-    """Bits (+1 or -1) of a waveform at the strobe times, split at vdd/2."""
+    """Bits (+1 or -1) of a waveform at the strobe times, split at vdd/2.
+
+    A nan in the record or the strobe times raises in sample.
+    """
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"supply {vdd} V")
     return np.where(sample(time, value, strobes) > vdd / 2, 1, -1)
 
 
@@ -21,6 +26,10 @@ def triangle_weights(length=WINDOW):
 def weighted_mean(bits, discard=DISCARD, window=WINDOW):
     """Triangular-weighted mean of a bitstream, cycles 9 to 200 by default."""
     bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1:
+        raise ValueError(f"bitstream has {bits.ndim} dimensions, expected 1")
+    if not np.all(np.isin(bits, (-1, 1))):
+        raise ValueError("bits must be exactly +1 or -1")
     if bits.size < discard + window:
         raise ValueError(
             f"bitstream has {bits.size} cycles, needs at least {discard + window}"

@@ -15,9 +15,19 @@ def crossings(time, value, level, rising=True):
 
 
 def sample(time, value, at):
-    """Value at the given times, linearly interpolated."""
+    """Value at the given times, linearly interpolated.
+
+    A nan anywhere in the record or the times raises, because np.interp
+    would pass it on as a value that every comparison calls low.
+    """
     time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
     at = np.asarray(at, dtype=float)
+    for name, array in (("time", time), ("value", value), ("sample time", at)):
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{name} is not finite")
+    if time.ndim != 1 or time.shape != value.shape or time.size == 0:
+        raise ValueError(f"{time.size} times for {value.size} values")
     if at.size and (at.min() < time[0] or at.max() > time[-1]):
         raise ValueError(
             f"sample times {at.min():.4g} to {at.max():.4g} s fall outside "

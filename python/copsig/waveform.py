@@ -36,6 +36,14 @@ def read_wrdata(path, required=(), scale="time"):
         except ValueError:
             raise WaveformError(f"{path}: row {index + 2} is not numeric") from None
 
+    # float() takes nan and inf, which would pass through every measurement below
+    unfinished = ~np.isfinite(data)
+    if unfinished.any():
+        row, column = np.argwhere(unfinished)[0]
+        raise WaveformError(
+            f"{path}: row {row + 2} holds {data[row, column]:g} for {names[column]}"
+        )
+
     if np.any(np.diff(data[:, 0]) <= 0):
         raise WaveformError(f"{path}: {scale} is not increasing")
 
