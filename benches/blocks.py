@@ -116,7 +116,7 @@ end
 CHARGE = """copsig first integrator charge per cycle at three inputs
 .include {header}
 .include {netlist}
-.include {clocks}
+{core}.include {clocks}
 .param tclk={{1/512k}}
 
 * one drawn first integrator with its references, phases and next stage; x in full scale
@@ -139,7 +139,7 @@ vsum2_src sum2_s 0 {vg}
 rsum2 sum2_s sum2 1k
 iref 0 ibias 5u
 rref ibias 0 10meg
-xbias vdd 0 ibias vbp vbpc vbn vbnc bias
+xbias vdd 0 ibias vbp vbpc vbn vbnc {bias}
 
 xclocks phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst rstb core_clocks
 
@@ -147,11 +147,7 @@ xi1 vdd 0 vin vmid vrefp vrefn vg vcap vout1 vout1 sum1 cin2_g cin2_ch
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb
 + vbp vbpc vbn vbnc integrator1
 
-* Cin2's switches of the second integrator
-xsg_in vout1 cin2_g phi1d phi1db vdd 0 tg_l
-xsg_cap vcap cin2_g phi2d phi2db vdd 0 tg_l
-xsrp_vg vg cin2_ch phi1 phi1b vdd 0 tg_m
-xsrp_sum cin2_ch sum2 phi2 phi2b vdd 0 tg_m
+{next_stage}
 
 * wire loads of the select lines, as in copsig
 cw_selp selp 0 80f
@@ -175,6 +171,18 @@ wrdata charge.txt {saved}
 .endc
 .end
 """
+
+# Cin2's switches as the second integrator's cells, or in kit devices for the drawn core alone
+NEXT_STAGE = {
+    False: """* Cin2's switches of the second integrator
+xsg_in vout1 cin2_g phi1d phi1db vdd 0 tg_l
+xsg_cap vcap cin2_g phi2d phi2db vdd 0 tg_l
+xsrp_vg vg cin2_ch phi1 phi1b vdd 0 tg_m
+xsrp_sum cin2_ch sum2 phi2 phi2b vdd 0 tg_m""",
+    True: """* Cin2's switches of the second integrator, in kit devices
+xnext vdd 0 vout1 vcap vg sum2 cin2_g cin2_ch
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db next_stage""",
+}
 
 OTA_MISMATCH = """copsig OTA1 offsets, {count} instances
 .include {header}
@@ -286,7 +294,13 @@ def select_sources(index, pattern, vdd):
     return "\n".join(lines)
 
 
-def charge_deck(header, netlist, vdd):
+def charge_deck(header, netlist, vdd, core=False):
+    """The charge deck, with core on the kit-device bias and next stage of benches/core1.inc.
+
+    In the block-alone configuration a deck that holds an undrawn cell is
+    judged on the schematic only, so there the first integrator must be the
+    only cell of the project in the deck.
+    """
     patterns = charge_patterns()
     instances = "\n".join(f"xcell_{index} selp_{index} selpb_{index} seln_{index} selnb_{index} charge_cell x={x}"
                           for index, x in enumerate(CHARGE_INPUTS))
@@ -296,6 +310,8 @@ def charge_deck(header, netlist, vdd):
                      + [f"v(xcell_{index}.vout1)" for index in range(len(CHARGE_INPUTS))])
     stop = Clock(reset_edges=1).start(CHARGE_CYCLES + 2)
     return CHARGE.format(header=header, netlist=netlist, clocks=ROOT / "benches" / "core_clocks.inc",
+                         core=f".include {ROOT / 'benches' / 'core1.inc'}\n" if core else "",
+                         bias="core_bias" if core else "bias", next_stage=NEXT_STAGE[core],
                          vdd=vdd, vmid=vdd / 2,
                          vrefp=vdd / 2 + VR, vrefn=vdd / 2 - VR, vg=VG, vcap=VCAP,
                          instances=instances, selects=selects, saved=saved, stop=f"{stop:.4e}")

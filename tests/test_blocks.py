@@ -64,3 +64,16 @@ def test_missing_and_railed_offsets():
     comparator[3] = blocks.SEARCH_SPAN - 2.5e-4
     with pytest.raises(blocks.BlockError, match="outside"):
         blocks.mismatch_offsets(mismatch_log(ota, comparator), blocks.INSTANCES)
+
+
+def test_charge_deck_for_the_core_alone():
+    cells = blocks.charge_deck("h.spice", "n.spice", 1.8)
+    core = blocks.charge_deck("h.spice", "n.spice", 1.8, core=True)
+    assert "vbp vbpc vbn vbnc bias\n" in cells and "tg_l" in cells and "core1.inc" not in cells
+    assert "vbp vbpc vbn vbnc core_bias\n" in core and "next_stage" in core
+    assert "tg_" not in core and " bias\n" not in core
+    assert f".include {blocks.ROOT / 'benches' / 'core1.inc'}" in core.splitlines()
+    # both decks run the same three integrators on the same selections
+    strip = {"xbias", "xsg_", "xsrp_", "xnext", "+ phi1", ".include", "* Cin2"}
+    assert [line for line in cells.splitlines() if not any(line.startswith(s) for s in strip)] == \
+        [line for line in core.splitlines() if not any(line.startswith(s) for s in strip)]

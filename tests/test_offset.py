@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from copsig import charge_error, offset_pct, selections, shared_step_errors
+from copsig import charge_error, gain_error, offset_pct, selections, shared_step_errors
 
 STEP = 0.013
 ALTERNATING = np.tile([1, -1], 8)
@@ -112,3 +112,44 @@ def test_shared_step_refuses_garbled_runs():
         shared_step_errors([outputs[0], np.full(16, np.nan)], chosen)
     with pytest.raises(ValueError, match="runs of outputs"):
         shared_step_errors(outputs, chosen[:1])
+
+
+INPUTS = np.array([-0.6, 0.0, 0.6])
+
+
+def test_gain_error_known_answer():
+    # charge 0.8008 x + 0.002 a cycle: 0.1% above the 0.8 of the unit counts
+    slope, error = gain_error(INPUTS, 0.002 + 0.0008 * INPUTS, 0.8)
+    assert slope == pytest.approx(0.8008, rel=1e-12)
+    assert error == pytest.approx(0.1, rel=1e-9)
+    assert gain_error(INPUTS[::-1], (0.002 + 0.0008 * INPUTS)[::-1], 0.8)[1] == pytest.approx(0.1, rel=1e-9)
+
+
+def test_offset_alone_is_no_gain_error():
+    assert gain_error(INPUTS, np.full(3, -0.004), 0.8) == pytest.approx((0.8, 0.0), abs=1e-12)
+
+
+def test_gain_error_of_a_factor_of_two():
+    # Cs twice the unit ratio: the charge is 1.6 x, so 0.8 x remains after 0.8 x is taken off
+    assert gain_error(INPUTS, 0.8 * INPUTS, 0.8) == pytest.approx((1.6, 100.0))
+    assert gain_error(INPUTS, -0.4 * INPUTS, 0.8) == pytest.approx((0.4, -50.0))
+
+
+def test_gain_error_of_a_swapped_sign():
+    # Cs integrating the input the wrong way: the charge is -0.8 x
+    assert gain_error(INPUTS, -1.6 * INPUTS, 0.8) == pytest.approx((-0.8, -200.0))
+
+
+@pytest.mark.parametrize("inputs, errors, gain, message", [
+    (INPUTS, [0.0, np.nan, 0.0], 0.8, "finite"),
+    ([-0.6, np.inf, 0.6], np.zeros(3), 0.8, "finite"),
+    (INPUTS, np.zeros(2), 0.8, "3 inputs for 2 errors"),
+    ([0.6, 0.6, 0.6], np.zeros(3), 0.8, "two distinct inputs"),
+    ([0.6], [0.0], 0.8, "two distinct inputs"),
+    (INPUTS, np.zeros(3), 0.0, "not a positive number"),
+    (INPUTS, np.zeros(3), -0.8, "not a positive number"),
+    (INPUTS, np.zeros(3), np.nan, "not a positive number"),
+])
+def test_gain_error_refuses_garbled_input(inputs, errors, gain, message):
+    with pytest.raises(ValueError, match=message):
+        gain_error(inputs, errors, gain)

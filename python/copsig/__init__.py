@@ -12,5 +12,5 @@ from .spectrum import sndr
 from .loop import ideal_loop
 from .clock import Clock
 from .netlist import read_netlist, unit_counts, loop_coefficient
-from .offset import selections, charge_error, offset_pct, shared_step_errors
+from .offset import selections, charge_error, offset_pct, shared_step_errors, gain_error
 from .model import compile_model, run_model, ModelError

@@ -99,3 +99,24 @@ def shared_step_errors(outputs, selections, spread=0.1):
     if np.sqrt(np.mean(residual**2)) > spread * step:
         raise ValueError("output does not follow the integrator's steps")
     return fit[runs:2 * runs] / step, step
+
+
+def gain_error(inputs, errors, gain):
+    """Charge gain of the first integrator against its capacitor ratio.
+
+    errors holds the charge error per cycle at each input x, in units of
+    Cr1 Vr, after gain x has been taken off. Returns the slope of the charge
+    per cycle against x and its error in percent, 100 (slope / gain - 1).
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != errors.shape:
+        raise ValueError(f"{inputs.size} inputs for {errors.size} errors")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(errors))):
+        raise ValueError("inputs and errors must be finite")
+    if np.unique(inputs).size < 2:
+        raise ValueError("at least two distinct inputs are needed for a slope")
+    if not np.isfinite(gain) or gain <= 0:
+        raise ValueError(f"capacitor ratio {gain} is not a positive number")
+    slope = np.polyfit(inputs, errors + gain * inputs, 1)[0]
+    return slope, 100 * (slope / gain - 1)
