@@ -36,10 +36,10 @@ def read_wrdata(path, required=(), scale="time"):
         except ValueError:
             raise WaveformError(f"{path}: row {index + 2} is not numeric") from None
 
-    # float() takes nan and inf, which would pass through every measurement below
-    unfinished = ~np.isfinite(data)
-    if unfinished.any():
-        row, column = np.argwhere(unfinished)[0]
+    # float() reads nan and inf, which the measurements would pass on as numbers
+    bad = ~np.isfinite(data)
+    if bad.any():
+        row, column = np.argwhere(bad)[0]
         raise WaveformError(
             f"{path}: row {row + 2} holds {data[row, column]:g} for {names[column]}"
         )
