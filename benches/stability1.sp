@@ -128,13 +128,14 @@ foreach level 0.950 0.975 1.000 1.025 1.050 1.075 1.100 1.125 1.150 1.175 1.200 
     meas ac ugf when t_db = 0
     meas ac ugf_deg find t_deg at = ugf
     let dc_db = t_db[0]
-    * phase of T at 1 Hz, near 0 in negative feedback and near 180 when inverted
-    let dc_deg = t_deg[0]
+    * phase of T at 100 Hz, above the switches' leakage corner and below the dominant pole:
+    * near 0 in negative feedback and near 180 when inverted
+    meas ac lf_deg find t_deg at = 100
     let pm = 180 + ugf_deg
     let ugf_mhz = ugf / 1e6
     echo "case $c at $level V"
     echo "loop_gain_db = $&dc_db"
-    echo "dc_phase_deg = $&dc_deg"
+    echo "lf_phase_deg = $&lf_deg"
     echo "phase_margin_deg = $&pm"
     echo "unity_gain_mhz = $&ugf_mhz"
   end
