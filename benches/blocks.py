@@ -202,6 +202,7 @@ COMPARATOR_MISMATCH = """copsig comparator offsets, {count} instances
 vsup vdd 0 {vdd}
 vmid mid 0 {vmid}
 vstrobe strobe 0 pulse(0 {vdd} {strobe_delay} 0.3n 0.3n 10n 40n)
+vrstb rstb 0 {vdd}
 icmp vdd vbc 5u
 xmbias vbc vbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -228,7 +229,8 @@ cinp_{k} inp_{k} 0 5p
 rinn_{k} mid inn_{k} 1k
 cinn_{k} inn_{k} 0 5p
 rstrobe_{k} strobe clk_{k} 100
-xcmp_{k} vdd 0 inp_{k} inn_{k} clk_{k} q_{k} qb_{k} vbc comparator
+rrstb_{k} rstb rstb_{k} 100
+xcmp_{k} vdd 0 inp_{k} inn_{k} clk_{k} q_{k} qb_{k} vbc rstb_{k} comparator
 cq_{k} q_{k} 0 5f
 cqb_{k} qb_{k} 0 5f
 """

@@ -26,7 +26,11 @@ cinp inp 0 5p
 * strobe, rising at 20 ns and every 40 ns after
 vclk clk 0 pulse(0 {vdd} {tclk/2} 0.3n 0.3n {tclk/2-0.3n} {tclk})
 
-xdut vdd vss inp inn clk q qb vbn comparator
+* out of reset
+vrstb rstb_s 0 {vdd}
+rrstb rstb_s rstb 100
+
+xdut vdd vss inp inn clk q qb vbn rstb comparator
 cq q 0 5f
 cqb qb 0 5f
 

@@ -31,8 +31,15 @@ def strobe_times(time, strobe, vdd):
     return np.array(times)
 
 
-def select_changes(time, phi2d, selects, vdd):
-    """Select lines that rise late in phi2d.
+def release_time(time, rst, vdd):
+    falls = crossings(time, rst, vdd / 2, rising=False)
+    if falls.size != 1:
+        raise SystemExit(f"{falls.size} falling edges of rst, expected one")
+    return falls[0]
+
+
+def select_changes(time, phi2d, selects, vdd, release):
+    """Select lines that rise late in phi2d, from rst's fall on.
 
     A select line may rise only just after phi2d rises. One that rises later
     while phi2d is still high shows that the selection moved while the
@@ -41,12 +48,18 @@ def select_changes(time, phi2d, selects, vdd):
     phase_rises = crossings(time, phi2d, vdd / 2, rising=True)
     count = 0
     for select in selects:
-        for edge in crossings(time, select, vdd / 2, rising=True):
+        edges = crossings(time, select, vdd / 2, rising=True)
+        for edge in edges[edges > release]:
             earlier = phase_rises[phase_rises <= edge]
             late = earlier.size == 0 or edge - earlier[-1] > RESPONSE
             if late and sample(time, phi2d, edge) > vdd / 2:
                 count += 1
     return count
+
+
+def wrong_decisions_after(release, bits, time, vout2, vmid, strobes):
+    after = strobes > release
+    return wrong_decisions(bits[after], time, vout2, vmid[after], strobes[after])
 
 
 def transistor_deck(header, netlist, xin):
@@ -72,11 +85,12 @@ def run_transistors(directory, header, netlist, xin):
 
 
 def measure(directory, vdd, xin):
-    names = ["v(bit)", "v(vmid)", "v(xdut.vout1)", "v(xdut.vout2)", "v(xdut.strobe)",
+    names = ["v(bit)", "v(rst)", "v(vmid)", "v(xdut.vout1)", "v(xdut.vout2)", "v(xdut.strobe)",
              "v(xdut.phi2d)", "v(xdut.selp)", "v(xdut.seln)", "i(vsup)"]
     wave = read_wrdata(directory / "modulator.txt", names)
     time = wave["time"]
 
+    release = release_time(time, wave["v(rst)"], vdd)
     strobes = strobe_times(time, wave["v(xdut.strobe)"], vdd)
     bits = strobe_bits(time, wave["v(bit)"], CLOCK.starts(1, CYCLES) + 0.75 * CLOCK.period, vdd)
     vmid = sample(time, wave["v(vmid)"], strobes - 1e-9)
@@ -91,13 +105,13 @@ def measure(directory, vdd, xin):
         "bitstream_mean": mean,
         "mean_error_pct": mean_error_pct(mean, xin),
         "power_uw": vdd * (supply + IBIAS) * 1e6,
-        "wrong_decisions": wrong_decisions(bits, time, wave["v(xdut.vout2)"], vmid, strobes),
+        "wrong_decisions": wrong_decisions_after(release, bits, time, wave["v(xdut.vout2)"], vmid, strobes),
         "vout1_min_v": vout1.min(),
         "vout1_max_v": vout1.max(),
         "vout2_min_v": vout2.min(),
         "vout2_max_v": vout2.max(),
         "select_changes": select_changes(time, wave["v(xdut.phi2d)"],
-                                         [wave["v(xdut.selp)"], wave["v(xdut.seln)"]], vdd),
+                                         [wave["v(xdut.selp)"], wave["v(xdut.seln)"]], vdd, release),
     }
 
 

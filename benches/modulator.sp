@@ -6,10 +6,7 @@ copsig modulator, 200 cycles at a dc input
 
 vin_src vin_s 0 {vmid + 0.5*xin}
 
-* the dacdrv latch can come out of the dc operating point metastable (dl near 1.15 V),
-* and then resolves on the first strobe while phi2d is high; start it at d's level
-.ic v(xdut.xdac.dl)=0
-.save v(bit) v(clk) v(vmid) v(xdut.vout1) v(xdut.vout2) v(xdut.strobe) v(xdut.phi2d) v(xdut.selp) v(xdut.seln) i(vsup)
+.save v(bit) v(clk) v(rst) v(vmid) v(xdut.vout1) v(xdut.vout2) v(xdut.strobe) v(xdut.phi2d) v(xdut.selp) v(xdut.seln) i(vsup)
 * reltol 3e-4 gives the weighted mean of 1e-4 within one step of the 200-cycle mean; ngspice's
 * default of 1e-3 flips the latches on long time steps (12.99% FS and 24 wrong decisions at tt)
 .options method=trap reltol=3e-4 klu
@@ -17,7 +14,7 @@ vin_src vin_s 0 {vmid + 0.5*xin}
 tran 2n 401.4u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.txt v(bit) v(clk) v(vmid) v(xdut.vout1) v(xdut.vout2) v(xdut.strobe) v(xdut.phi2d) v(xdut.selp) v(xdut.seln) i(vsup)
+wrdata modulator.txt v(bit) v(clk) v(rst) v(vmid) v(xdut.vout1) v(xdut.vout2) v(xdut.strobe) v(xdut.phi2d) v(xdut.selp) v(xdut.seln) i(vsup)
 rusage all
 .endc
 .end

@@ -8,9 +8,6 @@ copsig full-scale reversals: +fs 10 cycles, -fs 20, +fs 20
 vin_src vin_s 0 pwl(0 {vmid+0.5} {15.25*tclk} {vmid+0.5} {15.25*tclk+2n} {vmid-0.5}
 + {35.25*tclk} {vmid-0.5} {35.25*tclk+2n} {vmid+0.5})
 
-* the dacdrv latch can come out of the dc operating point metastable (dl near 1.15 V),
-* and then resolves on the first strobe while phi2d is high; start it at d's level
-.ic v(xdut.xdac.dl)=0
 .save v(clk) v(xdut.vout1) v(xdut.vout2)
 * reltol below the default, because at the default the latches flip numerically on a long time step
 .options method=trap reltol=3e-4 klu

@@ -12,6 +12,7 @@ C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=clk}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=q}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=qb}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vbn}
+C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=rstb}
 T {preamplifier} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 0 0 0 {name=R1 L=221 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -99,14 +100,15 @@ C {devices/lab_pin.sym} 880 960 0 0 {name=l60 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 960 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {reset switches, also clear the inner nodes to avoid memory} 1000 860 0 0 0.2 0.2 {}
-T {SR latch, holds the decision through reset} 0 1320 0 0 0.3 0.3 {}
+T {SR latch, holds the decision while the StrongARM precharges} 0 1320 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 100 1420 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 60 1420 0 0 {name=l63 sig_type=std_logic lab=outa}
 C {devices/lab_pin.sym} 140 1420 0 1 {name=l64 sig_type=std_logic lab=seta}
 T {buffers, equal loads on both latch outputs whatever the stored state} 40 1455 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 300 1420 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 260 1420 0 0 {name=l65 sig_type=std_logic lab=seta}
-C {devices/lab_pin.sym} 340 1420 0 1 {name=l66 sig_type=std_logic lab=setn}
+C {sky130_stdcells/nand2_1.sym} 300 1420 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 240 1400 0 0 {name=l65 sig_type=std_logic lab=seta}
+C {devices/lab_pin.sym} 240 1440 0 0 {name=l77 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 360 1420 0 1 {name=l66 sig_type=std_logic lab=setn}
 C {sky130_stdcells/inv_1.sym} 100 1540 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 60 1540 0 0 {name=l67 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 140 1540 0 1 {name=l68 sig_type=std_logic lab=resa}
@@ -117,7 +119,9 @@ C {sky130_stdcells/nand2_1.sym} 500 1420 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 440 1400 0 0 {name=l71 sig_type=std_logic lab=setn}
 C {devices/lab_pin.sym} 440 1440 0 0 {name=l72 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 560 1420 0 1 {name=l73 sig_type=std_logic lab=q}
-C {sky130_stdcells/nand2_1.sym} 500 1540 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 440 1520 0 0 {name=l74 sig_type=std_logic lab=resn}
-C {devices/lab_pin.sym} 440 1560 0 0 {name=l75 sig_type=std_logic lab=q}
+C {sky130_stdcells/nand3_1.sym} 500 1540 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 440 1500 0 0 {name=l74 sig_type=std_logic lab=resn}
+C {devices/lab_pin.sym} 440 1540 0 0 {name=l75 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 440 1580 0 0 {name=l78 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 560 1540 0 1 {name=l76 sig_type=std_logic lab=qb}
+T {rstb low forces qb high and q low, and holds the set side off, so set and reset never meet in reset whatever the StrongARM decides} 640 1560 0 0 0.2 0.2 {}

@@ -12,9 +12,9 @@ xi2 vdd vss vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2 vout2 sum2
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rsto rstob
 + vbp vbpc vbn vbnc integrator2
 
-* decision on phi2's falling edge, held by the SR latch inside
-xcmp vdd vss vout2 vmid strobe d db vbn comparator
-xdac vdd vss d phi2d phi1 selp selpb seln selnb dacdrv
+* decision on phi2's falling edge, held by the SR latch inside; both latches cleared in reset
+xcmp vdd vss vout2 vmid strobe d db vbn rstob comparator
+xdac vdd vss d phi2d phi1 selp selpb seln selnb rstob dacdrv
 
 * bitstream output
 xbuf d vss vss vdd vdd bit sky130_fd_sc_hd__buf_2

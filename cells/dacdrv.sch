@@ -13,12 +13,14 @@ C {devices/opin.sym} -400 200 0 0 {name=p6 lab=selp}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=selpb}
 C {devices/opin.sym} -400 280 0 0 {name=p8 lab=seln}
 C {devices/opin.sym} -400 320 0 0 {name=p9 lab=selnb}
-T {decision latch, transparent during phi1} 0 -80 0 0 0.3 0.3 {}
-C {sky130_stdcells/dlxbp_1.sym} 100 0 0 0 {name=xlat VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 -10 0 0 {name=l1 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 10 10 0 0 {name=l2 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 190 -10 0 1 {name=l3 sig_type=std_logic lab=dl}
-C {devices/lab_pin.sym} 190 10 0 1 {name=l4 sig_type=std_logic lab=dlb}
+C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=rstb}
+T {decision latch, transparent during phi1, dl low while rstb is low} 0 -80 0 0 0.3 0.3 {}
+C {sky130_stdcells/dlrbp_1.sym} 100 0 0 0 {name=xlat VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 10 -20 0 0 {name=l1 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} 10 0 0 0 {name=l2 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 10 20 0 0 {name=l25 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 190 -20 0 1 {name=l3 sig_type=std_logic lab=dl}
+C {devices/lab_pin.sym} 190 0 0 1 {name=l4 sig_type=std_logic lab=dlb}
 T {The latch opens on phi1, after phi2d has fallen, and closes before phi2d rises. A latch on phi2d itself opened on phi2d's slow falling edge while the gates still passed it.} 0 60 0 0 0.2 0.2 {}
 T {reference selects, 0.5 pF each} 0 160 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand2_1.sym} 100 260 0 0 {name=xpn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
