@@ -157,7 +157,46 @@ OTA1's top mirror had 0.17 V of Vsd at ss_cold. Raising vbnc to give the sinks m
 dacdrv latch came out of the operating point metastable
 -------------------------------------------------------
 
-In one modulator run (tt, xin = -0.6, integrator1 extracted, a clean-clone sign-off run of commit 440cb09) select_changes was 1. The dc operating point had left the dacdrv latch's output dl at 1.146 V, between its stable states, and it resolved on the first strobe while phi2d was high, during reset. A rerun of the first two cycles with dl and phi1 saved showed it. The latch holds d through phi2, so a real latch powers up in one state and the startup bench, which ramps the supply, never saw this. The modulator and steps decks now start dl at 0, d's level at the operating point, with .ic, and the next clean-clone run (commit e13947c) gave no late select edge in any run.
+In one modulator run (tt, xin = -0.6, integrator1 extracted, a clean-clone sign-off run of commit 440cb09) select_changes was 1. The dc operating point had left the dacdrv latch's output dl at 1.146 V, between its stable states, and it resolved on the first strobe while phi2d was high, during reset. A rerun of the first two cycles with dl and phi1 saved showed it. The latch holds d through phi2, so a real latch powers up in one state and the startup bench, which ramps the supply, never saw this. The modulator and steps decks now start dl at 0, d's level at the operating point, with .ic, and the next clean-clone run (commit e13947c) gave no late select edge in any run. Both latches now have a reset instead (next note).
+
+Decision latches without a reset
+--------------------------------
+
+In the design review's modulator runs at inputs that no row uses (tt, xin = 0.95 and -1.1) select_changes was 1. selp rose 0.3 ns into the run, during reset, out of the .ic that started dl at 0. The same run at xin = 0.95 on commit 8e3100d gave 0 here (signoff sim, integrator1 extracted), so the edge comes and goes with the operating point that the solver reaches. The cause is that neither the comparator's SR latch nor the dacdrv latch had a reset, so the state that each took while rst was high depended on the operating point and the input. Both are now cleared by rstob from the clock generator, the signal that holds the integrators in reset, and the .ic lines are gone from the modulator and steps decks.
+
+In the SR latch the gate that drives qb is a nand3_1 with rstob on its third input, and the second inverter of the set side is a nand2_1 gated by rstob. While rst is high, q is low and qb high, and the set input stays inactive whatever the StrongARM decides on the strobes that keep running through reset, so set and reset are never asserted together. The dacdrv latch is a dlrbp_1 with RESET_B on rstob, which holds dl low and dlb high. rst falls while the strobe is low, so the StrongARM is precharged and neither input of the SR latch is asserted at the release. select_changes and wrong_decisions now count from rst's fall.
+
+The modulator bench at tt (signoff sim, integrator1 extracted, commit 5f3054a) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - xin = 0.95
+     - xin = -0.6
+   * - mean_error_pct (% FS)
+     - 0.310
+     - 0.272
+   * - power_uw
+     - 314.3
+     - 314.2
+   * - wrong_decisions
+     - 0
+     - 0
+   * - select_changes
+     - 0
+     - 0
+   * - vout1_min_v, vout1_max_v
+     - 1.065, 1.194
+     - 1.071, 1.180
+   * - vout2_min_v, vout2_max_v
+     - 0.845, 1.103
+     - 0.794, 0.966
+   * - model_difference_pct (% FS)
+     - 0.081
+     - 0.054
+
+In both runs selp stays low through reset and seln follows phi2d, as dlb high selects, so no select edge would have counted even from the start of the run.
 
 The model's block decks in one ngspice process
 ----------------------------------------------
