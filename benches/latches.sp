@@ -1,0 +1,72 @@
+latch hold testbench: dacdrv latch with phi1 low and the SR latch with the strobe low, inputs moving
+
+.param vmid = {vdd/2}
+.param swing = 0.75
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* reset for the first 30 ns, then released
+vrstb rstb_s 0 pwl(0 0 30n 0 32n {vdd})
+rrstb rstb_s rstb 100
+
+* references and bias through their source impedances
+vmid_src vmid_s 0 {vmid}
+rmid vmid_s vmid 1k
+vrp_src vrp_s 0 {vmid + 0.5}
+rrp vrp_s vrefp 1k
+vrn_src vrn_s 0 {vmid - 0.5}
+rrn vrn_s vrefn 1k
+iref 0 ibias 5u
+rref ibias 0 10meg
+xbias vdd vss ibias vbp vbpc vbn vbnc bias
+
+* dacdrv: dl taken high in the first phi1 pulse and low in the second, with d toggling
+* every 100 ns in between while phi1 is low and phi2d is high
+vd d_s 0 pulse(0 {vdd} 50n 2n 2n 98n 200n)
+rd d_s d 100
+vphi1 phi1_s 0 pwl(0 0 70n 0 72n {vdd} 130n {vdd} 132n 0 1170n 0 1172n {vdd} 1230n {vdd} 1232n 0)
+rphi1 phi1_s phi1 100
+vphi2d phi2d_s 0 pwl(0 0 150n 0 152n {vdd} 1140n {vdd} 1142n 0 1250n 0 1252n {vdd} 2200n {vdd} 2202n 0)
+rphi2d phi2d_s phi2d 100
+
+xdac vdd vss d phi2d phi1 selp selpb seln selnb rstb dacdrv
+
+* reference switches of both integrators, with the select wire loads
+xscr1_p vrefp vrefp selp selpb vdd vss tg_l
+xscr1_n vrefn vrefn seln selnb vdd vss tg_l
+xscr2_p vrefp vrefp selp selpb vdd vss tg_m
+xscr2_n vrefn vrefn seln selnb vdd vss tg_m
+cw_selp selp 0 80f
+cw_selpb selpb 0 80f
+cw_seln seln 0 80f
+cw_selnb selnb 0 80f
+
+* comparator: q low from the first strobe and high from the second, the input stepping between
+* vmid - swing and vmid + swing every 100 ns, past vout2's range in the modulator runs
+vinp inp_s 0 pulse({vmid-swing} {vmid+swing} 100n 2n 2n 98n 200n)
+rinp inp_s inp 100
+vstrobe strobe_s 0 pwl(0 0 50n 0 52n {vdd} 70n {vdd} 72n 0 1150n 0 1152n {vdd} 1170n {vdd} 1172n 0)
+rstrobe strobe_s strobe 100
+
+xcmp vdd vss inp vmid strobe q qb vbn rstb comparator
+
+* q's next stages as in copsig: the output buffer and a second dacdrv
+xbuf q vss vss vdd vdd bit sky130_fd_sc_hd__buf_2
+cbit bit 0 20f
+xdac_q vdd vss q phi2d phi1 selp_q selpb_q seln_q selnb_q rstb dacdrv
+cw_selp_q selp_q 0 80f
+cw_selpb_q selpb_q 0 80f
+cw_seln_q seln_q 0 80f
+cw_selnb_q selnb_q 0 80f
+
+.save v(phi1) v(strobe) v(xdac.dl) v(xdac.dlb) v(xdac.xlat.a_560_47#) v(xdac.xlat.a_711_307#) v(xcmp.setn) v(xcmp.resn) v(q) v(qb)
+.options klu reltol=1e-4
+.control
+tran 0.1n 2.3u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata latches.txt v(phi1) v(strobe) v(xdac.dl) v(xdac.dlb) v(xdac.xlat.a_560_47#) v(xdac.xlat.a_711_307#) v(xcmp.setn) v(xcmp.resn) v(q) v(qb)
+rusage all
+.endc
+.end
