@@ -198,6 +198,42 @@ The modulator bench at tt (signoff sim, integrator1 extracted, commit 5f3054a) g
 
 In both runs selp stays low through reset and seln follows phi2d, as dlb high selects, so no select edge would have counted even from the start of the run.
 
+Hold of the closed decision latches
+-----------------------------------
+
+In the design review's tolerance runs of the modulator deck under gear at reltol = 1e-3, dl changed 4.3 ns after d moved while phi1, the latch's gate, was at 0 V and phi2d was still high, so a select line rose while the references were connected. The latches bench shows how far each closed latch moves. It holds the dacdrv latch with phi1 low and phi2d high while d toggles every 100 ns, and the SR latch with the strobe low while the comparator input steps between vmid - 0.75 V and vmid + 0.75 V, past vout2's range in the modulator runs (0.79 to 1.10 V at tt). Every input moves with 2 ns edges through 100 ohm, each latch is held once in each state, and the deck runs at reltol = 1e-4 with KLU. The figures are the largest distances from the held rail, of the dlrbp_1's storage nodes (a_560_47# and a_711_307#) and of dl and dlb for dacdrv_hold_mv, and of the set and reset inputs (setn, resn) and q and qb for sr_hold_mv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dacdrv storage nodes (mV)
+     - dl, dlb (mV)
+     - SR set and reset inputs (mV)
+     - q, qb (mV)
+   * - tt
+     - 0.82
+     - 2.35
+     - 0.047
+     - 0.061
+   * - ss_cold
+     - 0.36
+     - 2.79
+     - 0.019
+     - 0.051
+   * - ss_hot
+     - 0.95
+     - 2.31
+     - 0.050
+     - 0.071
+   * - ff_hot
+     - 1.10
+     - 2.30
+     - 0.025
+     - 0.022
+
+These are from the latches bench by signoff sim at commit 667d618. A copy of the deck under gear at reltol = 1e-3 at tt gave 0.96 mV on the storage nodes and 2.05 mV on dl and dlb, and 7.30 and 2.08 mV with the modulator deck's 20 ns maximum time step. The SR latch moved by less than 0.01 mV in both. The dlxbp_1 that dacdrv held before its reset gave the same within 0.2 mV in the same deck (0.81 and 2.34 mV at tt, 1.07 and 2.30 mV at ff_hot, 7.30 mV on the storage nodes under gear at 1e-3 with the 20 ns step). The largest move is under 8 mV against a switching threshold of at least 0.81 V, so neither latch is near losing its state at any corner, and the select edge under gear at 1e-3 is an error of that tolerance rather than a hold margin. The cells are unchanged, and the rows dacdrv_hold and sr_hold hold both figures at or below 100 mV.
+
 The model's block decks in one ngspice process
 ----------------------------------------------
 
