@@ -9,10 +9,10 @@ comparator testbench
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* bias unit, 5 uA into one diode-connected device
-ibias vdd vbn 5u
-rbias vdd vbn 10meg
-xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias cell from the 5 uA reference
+iref 0 ibias 5u
+rref ibias 0 10meg
+xbias vdd vss ibias vbp vbpc vbn vbnc bias
 
 * vmid and the differential input, each through 1 kohm onto 5 pF
 vmid mid 0 {vdd/2}
@@ -23,21 +23,35 @@ vramp drive trim pwl(0 -5m 70n -5m 71n 5m 110n 5m 111n -5m 150n -5m {tstart} {-s
 rinp drive inp 1k
 cinp inp 0 5p
 
-* strobe, rising at 20 ns and every 40 ns after
-vclk clk 0 pulse(0 {vdd} {tclk/2} 0.3n 0.3n {tclk/2-0.3n} {tclk})
+* strobe through 100 ohm, rising at 20 ns and every 40 ns after
+vclk clk_s 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+rclk clk_s clk 100
 
 * out of reset
 vrstb rstb_s 0 {vdd}
 rrstb rstb_s rstb 100
 
 xdut vdd vss inp inn clk q qb vbn rstb comparator
-cq q 0 5f
-cqb qb 0 5f
+
+* q's next stages as in copsig, the output buffer and dacdrv; qb drives nothing there.
+* dacdrv's gates are held low, because its D pin is an inverter input whatever the latch does.
+xbuf q vss vss vdd vdd bit sky130_fd_sc_hd__buf_2
+cbit bit 0 20f
+vphi1 phi1_s 0 0
+rphi1 phi1_s phi1 100
+vphi2d phi2d_s 0 0
+rphi2d phi2d_s phi2d 100
+xdac vdd vss q phi2d phi1 selp selpb seln selnb rstb dacdrv
+cw_selp selp 0 80f
+cw_selpb selpb 0 80f
+cw_seln seln 0 80f
+cw_selnb selnb 0 80f
 
 * the sparse solver stays, because KLU breaks the .noise below
 .control
-* tight reltol, because at the default the latch resolves inputs of a few mV wrongly
-option reltol=1e-4
+* tight reltol, because at the default the latch resolves inputs of a few mV wrongly. Gear, because
+* under trap at a 0.2 ns step the StrongARM on a 2 ns strobe edge gave the opposite of its last decision.
+option reltol=1e-4 method=gear
 tran 0.1n 10.2u 0 1n
 let half = v(vdd)[0] / 2
 
