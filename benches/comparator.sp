@@ -23,8 +23,12 @@ vramp drive trim pwl(0 -5m 70n -5m 71n 5m 110n 5m 111n -5m 150n -5m {tstart} {-s
 rinp drive inp 1k
 cinp inp 0 5p
 
-* strobe through 100 ohm, rising at 20 ns and every 40 ns after
-vclk clk_s 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+* strobe through 100 ohm, 2 ns edges, rising at 20 ns and every 40 ns after. The corners along
+* each edge hold the time step short while the StrongARM regenerates; at a 1 ns step it read
+* the offset 0.8 mV off at ff_hot.
+vclk clk_s 0 pwl(0 0 {tclk/2} 0 {tclk/2+0.5n} {vdd/4} {tclk/2+1n} {vdd/2} {tclk/2+1.5n} {3*vdd/4}
++ {tclk/2+2n} {vdd} {tclk} {vdd} {tclk+0.5n} {3*vdd/4} {tclk+1n} {vdd/2} {tclk+1.5n} {vdd/4}
++ {tclk+2n} 0 {1.5*tclk} 0) r={tclk/2}
 rclk clk_s clk 100
 
 * out of reset
