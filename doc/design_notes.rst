@@ -234,6 +234,93 @@ In the design review's tolerance runs of the modulator deck under gear at reltol
 
 These are from the latches bench by signoff sim at commit 667d618. A copy of the deck under gear at reltol = 1e-3 at tt gave 0.96 mV on the storage nodes and 2.05 mV on dl and dlb, and 7.30 and 2.08 mV with the modulator deck's 20 ns maximum time step. The SR latch moved by less than 0.01 mV in both. The dlxbp_1 that dacdrv held before its reset gave the same within 0.2 mV in the same deck (0.81 and 2.34 mV at tt, 1.07 and 2.30 mV at ff_hot, 7.30 mV on the storage nodes under gear at 1e-3 with the 20 ns step). The largest move is under 8 mV against a switching threshold of at least 0.81 V, so neither latch is near losing its state at any corner, and the select edge under gear at 1e-3 is an error of that tolerance rather than a hold margin. The cells are unchanged, and the rows dacdrv_hold and sr_hold hold both figures at or below 100 mV.
 
+Comparator and clock generator benches with their real neighbours
+-----------------------------------------------------------------
+
+The comparator bench drove its strobe with ideal 0.3 ns edges, loaded q and qb with 5 fF and took its bias from a bench diode. The clockgen bench drove rst with no source impedance and loaded each phase with 1 pF, the strobe with 0.1 pF and the reset outputs with 2 pF. In the comparator bench the strobe now comes through 100 ohm with 2 ns edges, the bias from the bias cell on the 5 uA reference, and q drives the output buffer (buf_2 with 20 fF) and dacdrv's D input, as in copsig, where qb drives nothing. In the clockgen bench clk and rst come through 100 ohm with 2 ns edges, and each output drives what it drives in the modulator, with the switches' terminals held at the levels that they pass through 1 kohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Loads
+   * - phi1, phi1b
+     - tg_s (first integrator, right plate to vg), tg_m (second integrator, right plate to vg), and on phi1 alone Cl2's NMOS and dacdrv's latch gate
+   * - phi1d, phi1db
+     - three tg_l (Cs to vin, Cr1 to vmid, Cin2 to vout1) and one tg_m (Cr2 to vmid)
+   * - phi2, phi2b
+     - tg_s (first integrator, right plate to sum1) and tg_m (second integrator, right plate to sum2)
+   * - phi2d, phi2db
+     - two tg_l (Cs to vmid, Cin2 to vcap), and on phi2d dacdrv's select gates
+   * - strobe
+     - the comparator's clock input
+   * - rsto, rstob
+     - each integrator's reset switches (tg_m on the output, tg_s on the summing node), and on rstob the comparator's and dacdrv's resets
+
+Every phase line also carries copsig's 150 fF wire estimate. The loads run from their own supply, so clock_current_ua is the clock generator's own current.
+
+With the 2 ns strobe edge under trapezoidal integration at the deck's 0.2 ns maximum step, the StrongARM decided the opposite of its previous decision on every strobe for plus and minus 5 mV inputs at tt, and decided each one correctly at a 5 ps step. Under gear it decided correctly, but the ramp at a 1 ns step read the offset 0.8 mV off at ff_hot. The strobe is therefore a piecewise-linear source with corners every 0.5 ns along each edge, which hold the time step short while the latch regenerates, and the deck runs under gear. The offset then reads within 0.0002 mV of zero at every corner, and a run takes about 30 s.
+
+overlap_ns was taken between the 50% points of phi1d and phi2d, so two edges that cross each other near mid-supply, or a complement line that lags its phase, could still read 0 while both sets of switches conduct. It is now taken from the ending phase's 10% point (90% on its complement line) to the next phase's 10% point (90% on its complement), on both edges, and delayed_gap_ns prints the same interval with its sign. With the non-overlap feedback of both phases tied off in a copy of clockgen, overlap_ns read 6.9 ns at tt. The row clock_overlap holds it at 0.
+
+The figures below are from signoff sim at commit df2a2fb (clockgen) and c55fb5a (comparator). The comparator offset sigma of 30 mismatch samples at tt is 2.65 mV (samples from -5.80 to +4.60 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gap_ns
+     - delay_ns
+     - strobe_lead_ns
+     - reset_lag_ns
+     - phi1_pulses
+     - overlap_ns
+     - delayed_gap_ns
+     - decide_ns
+     - load_noise_mv
+   * - tt
+     - 9.44
+     - 6.80
+     - 9.52
+     - 0.51
+     - 4
+     - 0
+     - 2.36
+     - 0.31
+     - 0.65
+   * - ss_cold
+     - 14.37
+     - 10.20
+     - 14.33
+     - 0.84
+     - 4
+     - 0
+     - 3.70
+     - 0.66
+     - 0.56
+   * - ss_hot
+     - 13.83
+     - 9.95
+     - 13.89
+     - 0.70
+     - 4
+     - 0
+     - 3.48
+     - 0.59
+     - 0.72
+   * - ff_hot
+     - 7.40
+     - 5.38
+     - 7.44
+     - 0.27
+     - 4
+     - 0
+     - 1.69
+     - 0.19
+     - 0.72
+
+Against the 1 pF stand-ins (clockgen at tt, commit 8e3100d) the gap fell from 10.52 to 9.44 ns, the strobe lead from 9.83 to 9.52 ns and the reset lag from 1.44 to 0.51 ns, and the clock generator's current from 7.9 to 1.8 uA. The planted faults strobe_on_phi1 and reset_polarity still apply to clockgen.sch, and on copies with each applied the clockgen bench at tt gave strobe_lead_ns = -0.06 and reset_lag_ns = 8299, each failing its row.
+
 The model's block decks in one ngspice process
 ----------------------------------------------
 
