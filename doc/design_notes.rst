@@ -157,7 +157,169 @@ OTA1's top mirror had 0.17 V of Vsd at ss_cold. Raising vbnc to give the sinks m
 dacdrv latch came out of the operating point metastable
 -------------------------------------------------------
 
-In one modulator run (tt, xin = -0.6, integrator1 extracted, a clean-clone sign-off run of commit 440cb09) select_changes was 1. The dc operating point had left the dacdrv latch's output dl at 1.146 V, between its stable states, and it resolved on the first strobe while phi2d was high, during reset. A rerun of the first two cycles with dl and phi1 saved showed it. The latch holds d through phi2, so a real latch powers up in one state and the startup bench, which ramps the supply, never saw this. The modulator and steps decks now start dl at 0, d's level at the operating point, with .ic, and the next clean-clone run (commit e13947c) gave no late select edge in any run.
+In one modulator run (tt, xin = -0.6, integrator1 extracted, a clean-clone sign-off run of commit 440cb09) select_changes was 1. The dc operating point had left the dacdrv latch's output dl at 1.146 V, between its stable states, and it resolved on the first strobe while phi2d was high, during reset. A rerun of the first two cycles with dl and phi1 saved showed it. The latch holds d through phi2, so a real latch powers up in one state and the startup bench, which ramps the supply, never saw this. The modulator and steps decks now start dl at 0, d's level at the operating point, with .ic, and the next clean-clone run (commit e13947c) gave no late select edge in any run. Both latches now have a reset instead (next note).
+
+Decision latches without a reset
+--------------------------------
+
+In the design review's modulator runs at inputs that no row uses (tt, xin = 0.95 and -1.1) select_changes was 1. selp rose 0.3 ns into the run, during reset, out of the .ic that started dl at 0. The same run at xin = 0.95 on commit 8e3100d gave 0 here (signoff sim, integrator1 extracted), so the edge comes and goes with the operating point that the solver reaches. The cause is that neither the comparator's SR latch nor the dacdrv latch had a reset, so the state that each took while rst was high depended on the operating point and the input. Both are now cleared by rstob from the clock generator, the signal that holds the integrators in reset, and the .ic lines are gone from the modulator and steps decks.
+
+In the SR latch the gate that drives qb is a nand3_1 with rstob on its third input, and the second inverter of the set side is a nand2_1 gated by rstob. While rst is high, q is low and qb high, and the set input stays inactive whatever the StrongARM decides on the strobes that keep running through reset, so set and reset are never asserted together. The dacdrv latch is a dlrbp_1 with RESET_B on rstob, which holds dl low and dlb high. rst falls while the strobe is low, so the StrongARM is precharged and neither input of the SR latch is asserted at the release. select_changes and wrong_decisions now count from rst's fall.
+
+The modulator bench at tt (signoff sim, integrator1 extracted, commit 5f3054a) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - xin = 0.95
+     - xin = -0.6
+   * - mean_error_pct (% FS)
+     - 0.310
+     - 0.272
+   * - power_uw
+     - 314.3
+     - 314.2
+   * - wrong_decisions
+     - 0
+     - 0
+   * - select_changes
+     - 0
+     - 0
+   * - vout1_min_v, vout1_max_v
+     - 1.065, 1.194
+     - 1.071, 1.180
+   * - vout2_min_v, vout2_max_v
+     - 0.845, 1.103
+     - 0.794, 0.966
+   * - model_difference_pct (% FS)
+     - 0.081
+     - 0.054
+
+In both runs selp stays low through reset and seln follows phi2d, as dlb high selects, so no select edge would have counted even from the start of the run.
+
+Hold of the closed decision latches
+-----------------------------------
+
+In the design review's tolerance runs of the modulator deck under gear at reltol = 1e-3, dl changed 4.3 ns after d moved while phi1, the latch's gate, was at 0 V and phi2d was still high, so a select line rose while the references were connected. The latches bench shows how far each closed latch moves. It holds the dacdrv latch with phi1 low and phi2d high while d toggles every 100 ns, and the SR latch with the strobe low while the comparator input steps between vmid - 0.75 V and vmid + 0.75 V, past vout2's range in the modulator runs (0.79 to 1.10 V at tt). Every input moves with 2 ns edges through 100 ohm, each latch is held once in each state, and the deck runs at reltol = 1e-4 with KLU. The figures are the largest distances from the held rail, of the dlrbp_1's storage nodes (a_560_47# and a_711_307#) and of dl and dlb for dacdrv_hold_mv, and of the set and reset inputs (setn, resn) and q and qb for sr_hold_mv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dacdrv storage nodes (mV)
+     - dl, dlb (mV)
+     - SR set and reset inputs (mV)
+     - q, qb (mV)
+   * - tt
+     - 0.82
+     - 2.35
+     - 0.047
+     - 0.061
+   * - ss_cold
+     - 0.36
+     - 2.79
+     - 0.019
+     - 0.051
+   * - ss_hot
+     - 0.95
+     - 2.31
+     - 0.050
+     - 0.071
+   * - ff_hot
+     - 1.10
+     - 2.30
+     - 0.025
+     - 0.022
+
+These are from the latches bench by signoff sim at commit 667d618. A copy of the deck under gear at reltol = 1e-3 at tt gave 0.96 mV on the storage nodes and 2.05 mV on dl and dlb, and 7.30 and 2.08 mV with the modulator deck's 20 ns maximum time step. The SR latch moved by less than 0.01 mV in both. The dlxbp_1 that dacdrv held before its reset gave the same within 0.2 mV in the same deck (0.81 and 2.34 mV at tt, 1.07 and 2.30 mV at ff_hot, 7.30 mV on the storage nodes under gear at 1e-3 with the 20 ns step). The largest move is under 8 mV against a switching threshold of at least 0.81 V, so neither latch is near losing its state at any corner, and the select edge under gear at 1e-3 is an error of that tolerance rather than a hold margin. The cells are unchanged, and the rows dacdrv_hold and sr_hold hold both figures at or below 100 mV.
+
+Comparator and clock generator benches with their real neighbours
+-----------------------------------------------------------------
+
+The comparator bench drove its strobe with ideal 0.3 ns edges, loaded q and qb with 5 fF and took its bias from a bench diode. The clockgen bench drove rst with no source impedance and loaded each phase with 1 pF, the strobe with 0.1 pF and the reset outputs with 2 pF. In the comparator bench the strobe now comes through 100 ohm with 2 ns edges, the bias from the bias cell on the 5 uA reference, and q drives the output buffer (buf_2 with 20 fF) and dacdrv's D input, as in copsig, where qb drives nothing. In the clockgen bench clk and rst come through 100 ohm with 2 ns edges, and each output drives what it drives in the modulator, with the switches' terminals held at the levels that they pass through 1 kohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Loads
+   * - phi1, phi1b
+     - tg_s (first integrator, right plate to vg), tg_m (second integrator, right plate to vg), and on phi1 alone Cl2's NMOS and dacdrv's latch gate
+   * - phi1d, phi1db
+     - three tg_l (Cs to vin, Cr1 to vmid, Cin2 to vout1) and one tg_m (Cr2 to vmid)
+   * - phi2, phi2b
+     - tg_s (first integrator, right plate to sum1) and tg_m (second integrator, right plate to sum2)
+   * - phi2d, phi2db
+     - two tg_l (Cs to vmid, Cin2 to vcap), and on phi2d dacdrv's select gates
+   * - strobe
+     - the comparator's clock input
+   * - rsto, rstob
+     - each integrator's reset switches (tg_m on the output, tg_s on the summing node), and on rstob the comparator's and dacdrv's resets
+
+Every phase line also carries copsig's 150 fF wire estimate. The loads run from their own supply, so clock_current_ua is the clock generator's own current.
+
+With the 2 ns strobe edge under trapezoidal integration at the deck's 0.2 ns maximum step, the StrongARM decided the opposite of its previous decision on every strobe for plus and minus 5 mV inputs at tt, and decided each one correctly at a 5 ps step. Under gear it decided correctly, but the ramp at a 1 ns step read the offset 0.8 mV off at ff_hot. The strobe is therefore a piecewise-linear source with corners every 0.5 ns along each edge, which hold the time step short while the latch regenerates, and the deck runs under gear. The offset then reads within 0.0002 mV of zero at every corner, and a run takes about 30 s.
+
+overlap_ns was taken between the 50% points of phi1d and phi2d, so two edges that cross each other near mid-supply, or a complement line that lags its phase, could still read 0 while both sets of switches conduct. It is now taken from the ending phase's 10% point (90% on its complement line) to the next phase's 10% point (90% on its complement), on both edges, and delayed_gap_ns prints the same interval with its sign. With the non-overlap feedback of both phases tied off in a copy of clockgen, overlap_ns read 6.9 ns at tt. The row clock_overlap holds it at 0.
+
+The figures below are from signoff sim at commit df2a2fb (clockgen) and c55fb5a (comparator). The comparator offset sigma of 30 mismatch samples at tt is 2.65 mV (samples from -5.80 to +4.60 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gap_ns
+     - delay_ns
+     - strobe_lead_ns
+     - reset_lag_ns
+     - phi1_pulses
+     - overlap_ns
+     - delayed_gap_ns
+     - decide_ns
+     - load_noise_mv
+   * - tt
+     - 9.44
+     - 6.80
+     - 9.52
+     - 0.51
+     - 4
+     - 0
+     - 2.36
+     - 0.31
+     - 0.65
+   * - ss_cold
+     - 14.37
+     - 10.20
+     - 14.33
+     - 0.84
+     - 4
+     - 0
+     - 3.70
+     - 0.66
+     - 0.56
+   * - ss_hot
+     - 13.83
+     - 9.95
+     - 13.89
+     - 0.70
+     - 4
+     - 0
+     - 3.48
+     - 0.59
+     - 0.72
+   * - ff_hot
+     - 7.40
+     - 5.38
+     - 7.44
+     - 0.27
+     - 4
+     - 0
+     - 1.69
+     - 0.19
+     - 0.72
+
+Against the 1 pF stand-ins (clockgen at tt, commit 8e3100d) the gap fell from 10.52 to 9.44 ns, the strobe lead from 9.83 to 9.52 ns and the reset lag from 1.44 to 0.51 ns, and the clock generator's current from 7.9 to 1.8 uA. The planted faults strobe_on_phi1 and reset_polarity still apply to clockgen.sch, and on copies with each applied the clockgen bench at tt gave strobe_lead_ns = -0.06 and reset_lag_ns = 8299, each failing its row.
 
 The model's block decks in one ngspice process
 ----------------------------------------------
