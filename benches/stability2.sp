@@ -60,7 +60,7 @@ xint vdd vss vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch amp net sum2
 + vbp vbpc vbn vbnc integrator2
 
 * comparator on vout2, with the modulator's wire load
-xcmp vdd vss amp vmid strobe q qb vbn comparator
+xcmp vdd vss amp vmid strobe q qb vbn rstb comparator
 cw_vout2 amp vss 80f
 .ends loop2
 
