@@ -13,55 +13,55 @@ C {devices/ipin.sym} -600 -450 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -600 -420 0 0 {name=p7 lab=vbpc}
 C {devices/ipin.sym} -600 -390 0 0 {name=p8 lab=vbn}
 C {devices/ipin.sym} -600 -360 0 0 {name=p9 lab=vbnc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MTAIL W=84 L=2 nf=21 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MTAIL W=76 L=2 nf=19 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=cs}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {21 vbp units, about 93 uA, leaves about 9 uA per output branch} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINP W=780 L=1.5 nf=39 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {19 vbp units, about 84 uA, leaves about 8 uA per output branch} -60 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINP W=780 L=1.5 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=cs}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=fa}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
-T {1170 um2 each for flicker noise, moderate inversion, L=1.5 for output resistance} 360 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MINN W=780 L=1.5 nf=39 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {1170 um2 each for flicker noise, moderate inversion, L=1.5 for output resistance; 40 fingers of 19.5 um, four segments of ten for ABBA over BAAB} 360 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MINN W=780 L=1.5 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=cs}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=fb}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
 T {matched to MINP, n-well on vdd} 780 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MSINKA1 W=78 L=2 nf=39 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MSINKA1 W=70 L=2 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=sa1}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-T {three in series, each 39 vbn units, about 55 uA in 470 um2 for low flicker noise} 1200 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MSINKA2 W=78 L=2 nf=39 mult=1 model=nfet_01v8 spiceprefix=X}
+T {three in series, each 35 vbn units, about 49 uA in 420 um2 for low flicker noise} 1200 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MSINKA2 W=70 L=2 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=sa2}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=sa1}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
 T {series units keep the L=2 threshold of the vbn unit} -60 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MSINKA3 W=78 L=2 nf=39 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=MSINKA3 W=70 L=2 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l21 lab=fa}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l23 lab=sa2}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l24 lab=vss}
 T {series units keep the L=2 threshold of the vbn unit} 360 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MSINKB1 W=78 L=2 nf=39 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MSINKB1 W=70 L=2 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l25 lab=sb1}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l28 lab=vss}
 T {matched to MSINKA1} 780 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MSINKB2 W=78 L=2 nf=39 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MSINKB2 W=70 L=2 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l29 lab=sb2}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l31 lab=sb1}
 C {devices/lab_pin.sym} 1280 260 0 1 {name=l32 lab=vss}
 T {matched to MSINKA2} 1200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MSINKB3 W=78 L=2 nf=39 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MSINKB3 W=70 L=2 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l33 lab=fb}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l34 lab=vbn}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l35 lab=sb2}
