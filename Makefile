@@ -40,6 +40,7 @@ layout: build/integrator1.gds
 
 build/integrator1.gds: layout/integrator1.tcl
 	@mkdir -p build
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
