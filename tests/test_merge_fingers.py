@@ -70,3 +70,37 @@ def test_truncated_input_fails(tmp_path):
     source.write_text(THREE_FINGERS.split(".ends")[0])
     assert merge_fingers.main([str(source), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+# two MOS capacitor fingers on one channel net, beside a finger of another device on that
+# net; Magic gave the first capacitor finger's source the whole net (0.58 + 0.29 + 0.29)
+SHORTED = """\
+.subckt unit g ch s vss
+X0 ch g ch vss sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.29 as=1.16 ps=8.16 w=2 l=1
+X1 ch g ch vss sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.29 as=0 ps=0 w=2 l=1
+X2 ch s g vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.29 ps=2.29 w=2 l=1
+.ends unit
+"""
+
+
+def test_shorted_fingers_take_their_drain_junction():
+    text, fingers, count = merge_fingers.merge(SHORTED)
+    assert (fingers, count) == (3, 2)
+    unit, other = devices(text)
+    values = {key: float(v) for key, v in parameters(unit).items()}
+    assert unit[1:4] == ["ch", "g", "ch"]
+    assert values["ad"] == pytest.approx(0.58)
+    assert values["as"] == pytest.approx(0.58)
+    assert values["pd"] == pytest.approx(4.58)
+    assert values["ps"] == pytest.approx(4.58)
+    values = {key: float(v) for key, v in parameters(other).items()}
+    assert values["ad"] == pytest.approx(0.58)
+    assert values["as"] == pytest.approx(0.29)
+
+
+def test_shorted_total_on_the_other_finger():
+    lines = SHORTED.splitlines()
+    lines[1] = lines[1].replace("as=1.16 ps=8.16", "as=0 ps=0")
+    lines[2] = lines[2].replace("as=0 ps=0", "as=1.16 ps=8.16")
+    unit = devices(merge_fingers.merge("\n".join(lines) + "\n")[0])[0]
+    assert float(parameters(unit)["as"]) == pytest.approx(0.58)

@@ -6,6 +6,11 @@ finger width and nets (drain and source in either order) become one device with
 nf fingers, the total width, and the summed junction areas and perimeters.
 Capacitors, resistors and every other kit device are written unchanged.
 
+A finger whose drain and source are one net (a dummy, a MOS capacitor unit) gets
+half of its own diffusion as its drain area, and Magic puts the whole net's
+diffusion, every device's share of it included, on the source of one such
+finger. Those fingers take their drain area and perimeter for the source too.
+
 With --schematic, each merged transistor is named after the schematic device it
 stands for and the leaves' inner nets get their hierarchical names (xota.cs for
 xota_cs), so that a testbench can probe the stand-in as it probes the schematic.
@@ -142,6 +147,9 @@ def merge(text, reference=()):
                 raise NetlistError(f"line {number}: no kit model in {fields[0]}")
             if MOS.match(models[0]) and fields.index(models[0]) == 5:
                 device = parse_mos(number, stripped)
+                p = device["params"]
+                if device["drain"] == device["source"]:
+                    p["as"], p["ps"] = p["ad"], p["pd"]
                 first, second = sorted((device["drain"], device["source"]))
                 flipped = first != device["drain"]
                 key = (device["model"], first, device["gate"], second, device["bulk"],
@@ -151,7 +159,6 @@ def merge(text, reference=()):
                     order.append(key)
                     body.append(key)
                 group = devices[key]
-                p = device["params"]
                 group["fingers"] += 1
                 group["ad"] += p["as"] if flipped else p["ad"]
                 group["as_"] += p["ad"] if flipped else p["as"]
