@@ -14,3 +14,4 @@ from .clock import Clock
 from .netlist import read_netlist, unit_counts, loop_coefficient
 from .offset import selections, charge_error, offset_pct, shared_step_errors
 from .model import compile_model, run_model, ModelError
+from .wiring import read_wiring, wiring_figures, WiringError
