@@ -38,14 +38,17 @@ PYTHON_EXE ?= python3
 
 layout: build/integrator1.gds
 
+# the script writes the layout twice, with its fill block and without it (the _bare
+# copy); the extraction that the decks simulate is made from the bare one, because
+# Magic extracts the fill block as metal that shields the planes from each other
 build/integrator1.gds: layout/integrator1.tcl
 	@mkdir -p build
-	@rm -f $@
+	@rm -f $@ build/integrator1_bare.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	@test -s $@ -a -s build/integrator1_bare.gds || { echo "magic wrote no $@ or no build/integrator1_bare.gds"; exit 1; }
 
 build/extracted/integrator1.spice: build/integrator1.gds signoff/integrator1.toml cells/integrator1.spice $(NETLISTS)
-	signoff extract signoff/integrator1.toml integrator1 -D stand_in=
+	signoff extract signoff/integrator1.toml integrator1 -D stand_in= -D layout=build/integrator1_bare.gds
 
 merged: build/extracted/integrator1_merged.spice
 

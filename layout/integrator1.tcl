@@ -47,6 +47,15 @@ proc vline {layer x y1 y2 {width 0.4}} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
+# via1 with metal 0.03 um past its cut's enclosure on every side. Magic's own rule
+# wants that only in one direction, but when it reads the GDS back under a fill block,
+# it asks for it on every side that meets the block.
+proc via1 {x y {wx 0.44} {wy {}}} {
+    if {$wy eq ""} { set wy $wx }
+    pad via1 $x $y $wx $wy
+    pad {m1 m2} $x $y [expr {$wx + 0.06}] [expr {$wy + 0.06}]
+}
+
 # vias between two metal levels, 1 to 5
 proc stack {x y from to} {
     set cuts {via1 via2 via3 via4}
@@ -54,6 +63,8 @@ proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
         if {$level == 4} {
             pad via4 $x $y 1.6
+        } elseif {$level == 1} {
+            via1 $x $y
         } else {
             pad [lindex $cuts [expr {$level - 1}]] $x $y
         }
@@ -137,7 +148,7 @@ proc tie {name indices y {x1 {}} {x2 {}} {width 0.4}} {
     set xs {}
     foreach i $indices {
         set x [strip $name $i]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+        via1 $x $y 0.26 0.4
         lappend xs $x
     }
     set left [expr {min([tcl::mathfunc::min {*}$xs] - 0.13, $x1 eq "" ? 1e9 : $x1)}]
@@ -210,7 +221,6 @@ for {set r 0} {$r < $rows} {incr r} {
         set yp [geom $name pad]
         tie $name {0 1 2} $yd
         gates $name 0 1 $side
-        hline m1 $yp [expr {$x - 10.125}] [expr {$x + 10.125}] 0.23
 
         # Cf1's lines run on to the next Cf1 unit
         if {$k eq "F" && $c + 1 < $columns && [kind $r [expr {$c + 1}]] eq "F"} {
@@ -272,7 +282,7 @@ proc gate {c r1 r2 {y1 {}} {y2 {}}} {
     set ys {}
     for {set r $r1} {$r <= $r2} {incr r} {
         set y [geom u$r.$c pad]
-        pad via1 $x $y 0.4 0.26
+        via1 $x $y 0.4 0.26
         pad via2 $x $y
         lappend ys $y
     }
@@ -313,12 +323,14 @@ pad via3 $cin2g $y
 # BAAB in segments of ten, two gate-shorted dummies at each end of each row. The gate
 # contacts of both rows face the channel between them, where vg and sum1 run.
 set pairx 54.0
-set pairbase [expr {$spine + $shieldgap + 0.3 + 2.14 + 10.405}]
-mos pb pfet_01v8_lvt 19.5 1.5 44 $pairx $pairbase {topc 1 botc 0 viagb 100}
+set options {topc 1 botc 0 viagb 100}
+lassign [outline [devcell pfet_01v8_lvt [dict merge {w 19.5 l 1.5 nf 44} $options]] pdiff] fixed
+mos pb pfet_01v8_lvt 19.5 1.5 44 $pairx [expr {$spine + $shieldgap + 2.75 - [lindex $fixed 1]}] $options
 set vgline [expr {[geom pb above] + 1.05}]
 set sumline [expr {$vgline + 1.1}]
-set pairtop [expr {$sumline + 1.05 + 0.275 + 9.57}]
-mos pt pfet_01v8_lvt 19.5 1.5 44 $pairx $pairtop {topc 0 botc 1 viagt 100}
+set options {topc 0 botc 1 viagt 100}
+lassign [outline [devcell pfet_01v8_lvt [dict merge {w 19.5 l 1.5 nf 44} $options]] pdiff] - diffusion
+mos pt pfet_01v8_lvt 19.5 1.5 44 $pairx [expr {$sumline + 1.05 + 0.275 - [lindex $diffusion 1]}] $options
 
 # in the channel, metal1 stubs carry each segment's gates past the nearer line. The pair's
 # gate lines leave to the right, where the area up to cf1_g (about 45 by 40 um) is kept
@@ -349,7 +361,7 @@ foreach {row pattern side stubshift} {pb {B A A B} above -2.5 pt {A B B A} below
         set x [expr {([finger $row $f1] + [finger $row $f2]) / 2.0 + $stubshift}]
         set y [expr {$k eq "A" ? $vgline : $sumline}]
         vline m1 $x [geom $row $side] $y 0.3
-        pad via1 $x $y 0.3 0.4
+        via1 $x $y 0.3 0.4
     }
     tie $row [lsort -integer -unique $cs] $m [expr {$csx - 0.3}] {} 0.6
     tie $row $fa [expr {$m + $faoffset}] {} [expr {$fax + 0.3}] 0.6
@@ -391,7 +403,7 @@ tie tail $even [expr {$m + 1.0}] [expr {$vddx - 0.3}]
 pad via2 $csx [expr {$m - 1.0}]
 pad via2 $vddx [expr {$m + 1.0}]
 gates tail 0 18 below
-foreach f {0 9 18} { pad via1 [finger tail $f] [geom tail below] 0.4 0.26 }
+foreach f {0 9 18} { via1 [finger tail $f] [geom tail below] 0.4 0.26 }
 hline m2 [geom tail below] [expr {$vbpx - 0.3}] [finger tail 18] 0.3
 pad via2 $vbpx [geom tail below]
 vline m3 $csx [expr {[geom pb middle] - 0.3}] [expr {$m - 0.7}]
@@ -420,7 +432,7 @@ foreach {row nets} $sinkrows {
     tie $row $even $low($row) $x1
     tie $row $odd $high($row) {} $x2
     gates $row 0 34 above
-    foreach f {0 7 14 21 28 34} { pad via1 [finger $row $f] [geom $row above] 0.4 0.26 }
+    foreach f {0 7 14 21 28 34} { via1 [finger $row $f] [geom $row above] 0.4 0.26 }
     hline m2 [geom $row above] [expr {$vbnx - 0.3}] [finger $row 34] 0.3
     pad via2 $vbnx [geom $row above]
     incr k
@@ -430,16 +442,16 @@ lassign [geom B3 ring] - - - sy2
 frame $sx1 $sy1 $sx2 $sy2
 foreach row {A1 B1} {
     pad via2 $vssx $low($row)
-    pad via1 $sx1 $low($row)
+    via1 $sx1 $low($row)
 }
 pad via2 $fax $high(A3)
 pad via2 $fbx $high(B3)
 
-# stack joins, in pairs about the centre
-foreach {net from to offset} [list sa1 high(A1) low(A2) 10 sb1 high(B1) low(B2) 13 \
-                                   sa2 high(A2) low(A3) 16 sb2 high(B2) low(B3) 19] {
+# stack joins, in pairs about the centre, each over a finger's middle
+foreach {net from to fingers} [list sa1 high(A1) low(A2) 4 sb1 high(B1) low(B2) 5 \
+                                    sa2 high(A2) low(A3) 7 sb2 high(B2) low(B3) 8] {
     foreach side {-1 1} {
-        set x [expr {$pairx + $side * $offset}]
+        set x [expr {$pairx + $side * $fingers * 2.29}]
         set y1 [set $from]
         set y2 [set $to]
         pad via2 $x $y1
@@ -493,7 +505,7 @@ pad via2 $voutx [expr {$m + 3.5}]
 gates cna 0 1 below
 gates cnb 0 1 below
 hline m1 [geom cna below] [finger cna 1] [finger cnb 0] 0.23
-pad via1 [finger cnb 1] [geom cnb below] 0.4 0.26
+via1 [finger cnb 1] [geom cnb below] 0.4 0.26
 hline m2 [geom cnb below] [finger cnb 1] [expr {$vbncx + 0.3}] 0.3
 pad via2 $vbncx [geom cnb below]
 
@@ -502,8 +514,8 @@ lassign [geom cna ring] x1 y1
 lassign [geom cnb ring] - - x2
 hline m1 $y1 [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] 0.29
 set y [lindex [geom cna ring] 1]
-pad via1 [finger cna 0] $y
-pad via1 $sx2 $y
+via1 [finger cna 0] $y
+via1 $sx2 $y
 hline m2 $y $sx2 [finger cna 0]
 
 # top mirror and its cascodes: mirror ABBA on the left, cascodes on the right, the
@@ -544,9 +556,8 @@ hline m1 [geom cpa above] [finger cpa 0] [finger cpb 9] 0.23
 
 # mir: mirror gates, cpa's drains and cna's drain, joined on metal4 above the row
 set mirline [expr {[lindex [geom ta1 ring] 3] + 2.0}]
-set vbpcline [expr {$mirline + 1.5}]
 foreach x [list [finger tb1 1] [finger tb2 1]] {
-    pad via1 $x [geom ta1 above] 0.4 0.26
+    via1 $x [geom ta1 above] 0.4 0.26
     pad via2 $x [geom ta1 above]
     vline m3 $x [geom ta1 above] $mirline
     pad via3 $x $mirline
@@ -559,28 +570,24 @@ vline m3 $mirx [expr {[geom cna middle] + 2.0}] $mirline
 pad via3 $mirx $mirline
 hline m4 $mirline [finger tb1 1] $mirx 0.6
 
-# vout1 up to the top edge beside the cascodes
-vline m3 $voutx [expr {[geom cna middle] + 3.3}] $vbpcline
-
 # cascode gates up to vbpc
 set vbpcx [finger cpb 4]
-pad via1 $vbpcx [geom cpb above] 0.4 0.26
+via1 $vbpcx [geom cpb above] 0.4 0.26
 pad via2 $vbpcx [geom cpb above]
-vline m3 $vbpcx [geom cpb above] $vbpcline
 
 # OTA1 supplies: rings and the left-edge lines
-set vddline [expr {$vbpcline + 1.5}]
+set vddline [expr {$mirline + 3.0}]
 foreach {name side} {pb 1 tail 3} {
     set y [lindex [geom $name ring] $side]
     set x [expr {[lindex [geom $name ring] 0] + 1.0}]
-    pad via1 $x $y
+    via1 $x $y
     hline m2 $y [expr {$vddx - 0.3}] $x
     pad via2 $vddx $y
 }
 foreach name {ta1 cpb} {
     set y [lindex [geom $name ring] 3]
     set x [expr {[lindex [geom $name ring] 0] + 1.0}]
-    pad via1 $x $y
+    via1 $x $y
     pad via2 $x $y
     vline m3 $x $y $vddline
     pad via3 $x $vddline
@@ -588,10 +595,6 @@ foreach name {ta1 cpb} {
 hline m4 $vddline $vddx [expr {[lindex [geom cpb ring] 0] + 1.0}] 0.8
 pad via3 $vddx $vddline
 vline m3 $vddx [lindex [geom pb ring] 1] $vddline 0.6
-
-set top [expr {$vddline + 3.0}]
-vline m3 $vbnx $low(A1) $top
-vline m3 $vbpx [geom tail below] $top
 vline m3 $vssx 0 [expr {$low(B1) + 0.3}] 0.6
 
 # transmission gate: nfet_01v8_lvt and pfet_01v8 at L=0.15, each with its half-size dummy
@@ -627,8 +630,8 @@ proc tgate {name size x y a b en enb {flip 0}} {
     }
     set yen [expr {$top + 0.9}]
     set yenb [expr {$yen + 0.7}]
-    set ya [expr {$y + 0.3}]
-    set yb [expr {$y - 0.3}]
+    set ya [expr {$y + 0.32}]
+    set yb [expr {$y - 0.32}]
     set yvss [expr {$low - 0.8}]
     set yvdd [expr {$yvss - 0.8}]
 
@@ -639,11 +642,13 @@ proc tgate {name size x y a b en enb {flip 0}} {
     foreach device $order {
         set d $name.$device
         if {$device in {MN MP}} {
-            pad via1 [strip $d $astrip] $ya 0.26 0.4
-            pad via1 [strip $d $bstrip] $yb 0.26 0.4
+            via1 [strip $d $astrip] $ya 0.26 0.32
+            via1 [strip $d $bstrip] $yb 0.26 0.32
         } else {
-            pad via1 [strip $d 0] $yb 0.26 0.4
-            pad via1 [strip $d 1] $yb 0.26 0.4
+            via1 [strip $d 0] $yb 0.26 0.32
+            via1 [strip $d 1] $yb 0.26 0.32
+            hline m1 $yb [strip $d 0] [strip $d 1] 0.38
+            hline m2 $yb [strip $d 0] [strip $d 1] 0.38
         }
         lappend xs [strip $d 0] [strip $d 1]
     }
@@ -666,7 +671,7 @@ proc tgate {name size x y a b en enb {flip 0}} {
         set xg [finger $d 0]
         set yg [expr {$g eq $en ? $yen : $yenb}]
         vline m1 $xg [geom $d above] [expr {$yg + 0.13}] 0.23
-        pad via1 $xg $yg 0.26 0.4
+        via1 $xg $yg 0.26 0.4
         lappend gx $xg
     }
     hline m2 $yen [expr {[tcl::mathfunc::min {*}$gx] - 0.13}] [expr {[tcl::mathfunc::max {*}$gx] + 0.13}] 0.3
@@ -680,7 +685,7 @@ proc tgate {name size x y a b en enb {flip 0}} {
         set yt [lindex [geom $d ring] 1]
         set ys [expr {$device eq "MN" ? $yvss : $yvdd}]
         vline m1 $xt $yt [expr {$ys - 0.13}] 0.26
-        pad via1 $xt $ys 0.26 0.4
+        via1 $xt $ys 0.26 0.4
     }
     set tg($name) [dict create left $left right $right a $ya b $yb en $yen enb $yenb vss $yvss vdd $yvdd \
         gates $gx ring [expr {$low - 0.1}]]
@@ -746,9 +751,9 @@ for {set r 0} {$r < 6} {incr r} {
                     hline m2 $y [expr {$x + 3.6}] [expr {$gap - 0.45}] 0.4
                     lappend gaplines [list csb [expr {$gap - 0.45}]]
                 } else {
-                    pad via1 [expr {$x + 3.6}] $y
+                    via1 [expr {$x + 3.6}] $y
                     hline m1 $y [expr {$x + 3.6}] [expr {$gap + 0.45}] 0.4
-                    pad via1 [expr {$gap + 0.45}] $y
+                    via1 [expr {$gap + 0.45}] $y
                     lappend gaplines [list crb [expr {$gap + 0.45}]]
                 }
             }
@@ -877,10 +882,10 @@ pad via2 $outvssx [tg srst_out vss]
 pad via2 $outvddx [tg srst_out vdd]
 
 # array and MIM dummies to the vss lines at both edges
-pad via1 $arrayx [expr {$arrayy + 1.0}]
+via1 $arrayx [expr {$arrayy + 1.0}]
 hline m2 [expr {$arrayy + 1.0}] [expr {$vssx - 0.3}] $arrayx
 pad via2 $vssx [expr {$arrayy + 1.0}]
-pad via1 $arrayright [expr {$arrayy + 1.0}]
+via1 $arrayright [expr {$arrayy + 1.0}]
 hline m2 [expr {$arrayy + 1.0}] $arrayright [expr {$edgevss + 0.3}]
 pad via2 $edgevss [expr {$arrayy + 1.0}]
 rect m3 [expr {[mx 7] + 4.4}] [expr {[my 0] - 2.0}] [expr {$edgevss + 0.3}] [expr {[my 0] + 2.0}]
@@ -938,15 +943,6 @@ foreach net [lsort [array names joins]] {
     foreach x $xs { pad via3 $x $y }
 }
 
-# fill block over sum1, rp1 and both arrays, so that a chip's fill adds nothing there
-# that this extraction lacks
-rect fillblock [expr {$arrayx - 1.0}] [expr {$arrayy - 2.5}] [expr {$arrayright + 1.0}] [expr {$spine + $shieldgap + 0.5}]
-lassign [geom pb ring] x1 y1
-lassign [geom pt ring] - - x2 y2
-rect fillblock [expr {$x1 - 1.0}] [expr {$spine - $shieldgap}] [expr {$sumx + 1.0}] [expr {$y2 + 1.0}]
-rect fillblock [expr {$rowleft - 1.0}] [expr {$spine - $shieldgap}] [expr {$rp1west + 1.0}] [expr {[tg srst_sum enb] + 0.5}]
-rect fillblock [expr {$rp1west - 1.0}] [expr {$spine - $shieldgap}] [expr {[mx 7] + 5.0}] [expr {[my 5] + 4.5}]
-
 # port labels, in the order of cells/integrator1.spice
 foreach net $ports {
     if {[info exists joins($net)]} {
@@ -965,6 +961,21 @@ foreach net $ports {
     port make $index
     incr index
 }
+
+# fill block over sum1, rp1 and both arrays, so that a chip's fill adds nothing there
+# that this extraction lacks. Magic reads the block back as obstruction on every metal
+# plane and then shields the planes from each other with it, which drops a fifth of the
+# wiring and half of sum1's, so the copy without the block (integrator1_bare.gds) is the
+# one that make merged extracts. The kit's tech file locks the layer.
+select top cell
+gds write $root/build/integrator1_bare.gds
+tech unlock fillblock
+rect fillblock [expr {$vssx - 1.0}] [expr {$arrayy - 2.5}] [expr {$edgevss + 0.5}] [expr {$spine + $shieldgap + 0.5}]
+lassign [geom pb ring] x1 y1
+lassign [geom pt ring] - - x2 y2
+rect fillblock [expr {$x1 - 1.0}] [expr {$spine - $shieldgap}] [expr {$sumx + 1.0}] [expr {$y2 + 1.0}]
+rect fillblock [expr {$rowleft - 1.0}] [expr {$spine - $shieldgap}] [expr {$rp1west + 1.0}] [expr {[tg srst_sum enb] + 0.5}]
+rect fillblock [expr {$rp1west - 1.0}] [expr {$spine - $shieldgap}] [expr {[mx 7] + 5.0}] [expr {[my 5] + 4.5}]
 
 select top cell
 writeall force
