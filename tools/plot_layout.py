@@ -29,8 +29,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=2400)
-    parser.add_argument("--height", type=int, default=320)
+    parser.add_argument("--width", type=int, default=1200)
+    parser.add_argument("--height", type=int, default=720)
     args = parser.parse_args(argv)
 
     properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
