@@ -7,7 +7,7 @@ OUTPUT = frozenset(("vout1", "cf1_g"))
 NEEDED = ("sum1", "vout1", "cf1_g", "rp1", "cin2_g", "cin2_ch") + CLOCKS
 
 # unit counts of mos_array1, and the gate capacitance of one 14/10 nfet_01v8_lvt unit
-# with its channel on vg and its gate at vcap (1.125 V), typical corner
+# with its channel on vg and its gate at vcap (1.125 V), typical corner, taken as 1.0 pF
 CF1_UNITS = 40
 CIN2_UNITS = 4
 UNIT_FARAD = 1.0e-12
