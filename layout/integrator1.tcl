@@ -861,6 +861,13 @@ hline m2 [tg srst_sum vdd] $rowleft $rowvddx 0.4
 stack $rowvssx [tg srst_sum vss] 2 3
 vline m3 $rowvssx [expr {$spine + $shieldgap}] [tg srst_sum vss]
 pad via3 $rowvssx [expr {$spine + $shieldgap}]
+
+# vss shield on metal2 between rp1 and the row's enable lines; without it rp1 saw
+# phi2's line three times as much as phi2b's, which left charge on it every cycle
+set shieldy [expr {[tg srp_sum en] - 0.85}]
+hline m2 $shieldy [expr {$rowvssx - 0.2}] [expr {$rowright + 0.3}] 0.3
+vline m3 $rowvssx [tg srst_sum vss] $shieldy
+pad via2 $rowvssx $shieldy
 pad via2 $rowvddx [tg srst_sum vdd]
 
 # left-plate row supplies, out to the right edge

@@ -30,6 +30,7 @@ def test_known_answer():
     assert found["rp1_clock_ff"] == pytest.approx(0.7)
     assert found["sum1_clock_ff"] == pytest.approx(0.9)
     assert found["cin2_wiring_mismatch_pct"] == pytest.approx(0.01)
+    assert found["rp1_clock_imbalance_ff"] == pytest.approx(1.0)
 
 
 def test_other_subcircuits_ignored(tmp_path):
@@ -41,6 +42,12 @@ def test_other_subcircuits_ignored(tmp_path):
 def test_largest_clock_in_either_order(tmp_path, first, second):
     text = edited("Cw7 rp1 phi1 3e-16\nCw8 rp1 phi2 7e-16", f"Cw7 rp1 phi1 {first}\nCw8 rp1 phi2 {second}")
     assert measure(tmp_path, text)["rp1_clock_ff"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("line, complement", [("phi2", "phi2b"), ("phi2b", "phi2")])
+def test_complement_cancels_in_either_order(tmp_path, line, complement):
+    text = edited("Cw8 rp1 phi2 7e-16", f"Cw8 rp1 {line} 7e-16\nCw16 rp1 {complement} 5e-16\nCw17 rp1 phi1b 3e-16")
+    assert measure(tmp_path, text)["rp1_clock_imbalance_ff"] == pytest.approx(0.2)
 
 
 def test_cin2_short_of_cf1_reads_negative(tmp_path):

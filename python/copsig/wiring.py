@@ -4,6 +4,8 @@ from pathlib import Path
 CLOCKS = ("phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b", "phi2d", "phi2db",
           "selp", "selpb", "seln", "selnb", "rst", "rstb")
 OUTPUT = frozenset(("vout1", "cf1_g"))
+COMPLEMENTS = (("phi1", "phi1b"), ("phi1d", "phi1db"), ("phi2", "phi2b"), ("phi2d", "phi2db"),
+               ("selp", "selpb"), ("seln", "selnb"))
 NEEDED = ("sum1", "vout1", "cf1_g", "rp1", "cin2_g", "cin2_ch") + CLOCKS
 
 # unit counts of mos_array1, and the gate capacitance of one 14/10 nfet_01v8_lvt unit
@@ -95,5 +97,9 @@ def wiring_figures(nets, capacitors):
         "output_wiring_ff": output * 1e15,
         "rp1_clock_ff": max(between("rp1", clock) for clock in CLOCKS) * 1e15,
         "sum1_clock_ff": max(between("sum1", clock) for clock in CLOCKS) * 1e15,
+        # a line and its complement move in opposite senses, so only their difference leaves
+        # charge on the floating right plate
+        "rp1_clock_imbalance_ff": sum(abs(between("rp1", line) - between("rp1", complement))
+                                      for line, complement in COMPLEMENTS) * 1e15,
         "cin2_wiring_mismatch_pct": 100.0 * excess / UNIT_FARAD,
     }
