@@ -69,9 +69,11 @@ cw_phi2b phi2b 0 150f
 cw_phi2d phi2d 0 150f
 cw_phi2db phi2db 0 150f
 
-.options klu
+* reltol 1e-4 with a 2 ns step limit puts the time points on the edges: the edge times agree with
+* trtol = 1 and with a 1 ns limit within 0.02 ns, where the default tolerance at 0.25 ns was 0.13 ns off
+.options klu reltol=1e-4
 .control
-tran 0.1n 9.0u 0 0.25n
+tran 0.1n 9.0u 0 2n
 
 let half = v(vdd)[0] / 2
 let tstart = 100n + 1953.125n

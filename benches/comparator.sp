@@ -1,10 +1,6 @@
 comparator testbench
 
 .param tclk = 40n
-.param span = 25m
-.param nramp = 125
-.param tramp = {nramp*tclk}
-.param tstart = 200n
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -19,7 +15,7 @@ vmid mid 0 {vdd/2}
 rinn mid inn 1k
 cinn inn 0 5p
 vtrim trim mid 0 ac 1
-vramp drive trim pwl(0 -5m 70n -5m 71n 5m 110n 5m 111n -5m 150n -5m {tstart} {-span} {tstart+tramp} {span} {tstart+2*tramp} {-span})
+vstep drive trim pwl(0 0 30n 0 31n -5m 70n -5m 71n 5m 110n 5m 111n -5m 150n -5m)
 rinp drive inp 1k
 cinp inp 0 5p
 
@@ -56,18 +52,33 @@ cw_selnb selnb 0 80f
 * tight reltol, because at the default the latch resolves inputs of a few mV wrongly. Gear, because
 * under trap at a 0.2 ns step the StrongARM on a 2 ns strobe edge gave the opposite of its last decision.
 option reltol=1e-4 method=gear
-tran 0.1n 10.2u 0 1n
-let half = v(vdd)[0] / 2
 
-* flip points going up and coming down
-meas tran tup when v(q)=$&half rise=1 td=200n
-meas tran tdown when v(q)=$&half fall=1 td=5.2u
-let vin = v(drive) - v(mid)
-meas tran vup find vin at=tup
-meas tran vdown find vin at=tdown
-let offset = (vup + vdown) / 2
-let offset_mv = 1e3 * offset
-print offset_mv
+* offset by successive approximation over plus and minus 16 mV, one strobe at 20 ns a step,
+* each from its own operating point so that no earlier decision is remembered
+set low = -0.016
+set high = 0.016
+repeat 7
+  let trial = ($low + $high) / 2
+  set trial = $&trial
+  alter vtrim dc = $trial
+  tran 0.05n 32n 0 0.5n
+  let half = v(vdd)[0] / 2
+  let decided = v(q)[length(v(q)) - 1]
+  if decided > half
+    set high = $trial
+  else
+    set low = $trial
+  end
+end
+
+* a bound still at its start means the search never crossed the offset
+if $high < 0.016
+  if $low > -0.016
+    let offset = ($low + $high) / 2
+    let offset_mv = 1e3 * offset
+    print offset_mv
+  end
+end
 
 * decision time for 5 mV either side of the threshold
 alter vtrim dc = $&offset

@@ -23,6 +23,7 @@ CROSSINGS = [
 BENCHES = [
     ("clockgen", "clock generator", []),
     ("comparator", "comparator, nominal", ["--samples", "0"]),
+    ("latches", "decision latches held closed", []),
     ("stability1", "OTA1 in the first integrator", []),
     ("stability2", "OTA2 in the second integrator", []),
     ("noise", "noise estimate", []),
