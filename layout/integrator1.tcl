@@ -600,7 +600,7 @@ vline m3 $vssx 0 [expr {$low(B1) + 0.3}] 0.6
 # transmission gate: nfet_01v8_lvt and pfet_01v8 at L=0.15, each with its half-size dummy
 # on b; a leaves on the left on metal2 and b on the right (flip swaps the sides); the
 # enable lines run on metal2 above the devices, the taps on metal2 below
-array set widths {tg_s {1 2} tg_m {4 8} tg_l {10 20}}
+array set widths {tg_s {0.84 1.68} tg_m {4 8} tg_l {10 20}}
 proc tgate {name size x y a b en enb {flip 0}} {
     global widths tg
     lassign $widths($size) wn wp
@@ -630,8 +630,10 @@ proc tgate {name size x y a b en enb {flip 0}} {
     }
     set yen [expr {$top + 0.9}]
     set yenb [expr {$yen + 0.7}]
-    set ya [expr {$y + 0.32}]
-    set yb [expr {$y - 0.32}]
+    # strip vias as far apart as the narrowest device lets them be
+    set reach [expr {min(0.32, $wn / 2.0 - 0.17)}]
+    set ya [expr {$y + $reach}]
+    set yb [expr {$y - $reach}]
     set yvss [expr {$low - 0.8}]
     set yvdd [expr {$yvss - 0.8}]
 
