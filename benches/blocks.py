@@ -19,11 +19,12 @@ CHARGE_INPUTS = (-0.6, 0.0, 0.6)
 CHARGE_CYCLES = 16
 INSTANCES = 30
 
-# as signoff sets it up for its own runs; wrdata needs the ten digits to keep time points apart
+# as signoff sets it up for its own runs, but with fifteen digits, because two accepted time
+# points of the modulator deck came within ten digits of each other (ff_hot, xin = 0)
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
-set numdgt=10
+set numdgt=15
 set ngbehavior=hsa
 """
 

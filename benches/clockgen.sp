@@ -132,6 +132,8 @@ let strobe_lead_ns = 1e9 * (t1dr - tsr)
 
 print gap_ns delay_ns overlap_ns delayed_gap_ns clock_current_ua strobe_lead_ns
 
+* fifteen digits, because two accepted time points can lie within ten digits of each other
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata clockgen.txt v(rst) v(phi1) v(rsto)

@@ -64,6 +64,8 @@ cw_selnb_q selnb_q 0 80f
 .options klu reltol=1e-4
 .control
 tran 0.1n 2.3u 0 0.5n
+* fifteen digits, because two accepted time points can lie within ten digits of each other
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata latches.txt v(phi1) v(strobe) v(xdac.dl) v(xdac.dlb) v(xdac.xlat.a_560_47#) v(xdac.xlat.a_711_307#) v(xcmp.setn) v(xcmp.resn) v(q) v(qb)

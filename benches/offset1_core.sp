@@ -57,6 +57,8 @@ cw_selnb selnb 0 80f
 .options method=gear reltol=1e-4 klu
 .control
 tran 2n 36.2u 0 50n
+* fifteen digits, because two accepted time points can lie within ten digits of each other
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata offset1.txt v(vout1) v(phi2) v(selp) v(seln)

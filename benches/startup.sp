@@ -37,6 +37,8 @@ cbit bit 0 20f
 .options method=trap reltol=3e-4 klu
 .control
 tran 2n 116.3u 0 20n
+* fifteen digits, because two accepted time points can lie within ten digits of each other
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(bit) v(clk) v(xdut.vout1) v(xdut.phi1)

@@ -13,6 +13,8 @@ vin_src vin_s 0 pwl(0 {vmid+0.5} {15.25*tclk} {vmid+0.5} {15.25*tclk+2n} {vmid-0
 .options method=trap reltol=3e-4 klu
 .control
 tran 2n 108.4u 0 20n
+* fifteen digits, because two accepted time points can lie within ten digits of each other
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata steps.txt v(clk) v(xdut.vout1) v(xdut.vout2)

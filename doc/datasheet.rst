@@ -618,7 +618,13 @@ Each is a patch in tests/faults/, applied by signoff to a copy of the project, a
 Layout
 ------
 
-integrator1 is drawn by layout/integrator1.tcl (`make layout`) from the kit's own devices in one row under one metal4 track per net: OTA1 with its pair in A B B A order and end dummies, the 44 MOS units in the order 10-1-10-1-1-10-1-10 with dummy rows above and below, the MIM array with Cs and Cr1 interleaved and ringed by dummies, and each switch beside the plate that it drives. The block covers 0.50 mm2, 2.65 mm by 0.19 mm. Its extraction adds 4,983 fF of wiring capacitance (integrator1.wiring_fF), most of it on the long vout1, cf1_g and sum1 tracks, and OTA1 was widened by about 10% to keep its unity-gain frequency above 5 MHz with that load (design notes). A two-dimensional arrangement would shorten those tracks.
+integrator1 is drawn by layout/integrator1.tcl (`make layout`) from the kit's own devices and straight wires, as one block of 289 by 169 um (48,774 um2). OTA1 takes the upper left: the input pair in two rows, A B B A over B A A B, in one diffusion with shorted dummy fingers at the row ends, the tail beside it, the six sink devices in rows ordered A1 B1 B2 A2 A3 B3 so that both stacks share their centroid, and above them the cascodes and the interdigitated top mirror. A middle column holds vout1 and cf1_g with the reset and right-plate switches. The left-plate switches sit above mim_array1, an inner grid of 6 by 4 MIM units ringed by dummies, whose Cs and Cr1 units are placed symmetrically under a half turn. mos_array1 fills the lower band with 13 by 6 units, Cf1's forty around Cin2's four in a cross-quad at the centre, ringed by dummies. sum1 is a metal4 spine between two vss lines along the top of mos_array1, a vss line on metal2 shields rp1 from the right-plate row's enable lines, and every clock and select line enters from the top edge and ends above its switches. Room is left beside the pair, beside the folding nodes and between the top mirror and its cascodes for the switches of a chopper.
+
+The kit's fill-blocking layer covers mos_array1, the sum1 spine, the pair, the right-plate row with rp1's path, and mim_array1, on metal1 to metal5, so that a chip's metal fill adds no capacitance there that the extraction lacks. Magic reads the block back as shielding metal, so the extraction that the decks simulate is made from the same drawing without the block (build/integrator1_bare.gds), while DRC and LVS check the drawing with it.
+
+The extraction is capacitance only, with parallel fingers merged by tools/merge_fingers.py. It counts the metal of rp1 that lies over the MIM bottom plates as capacitance to them, which the top plate screens in silicon, so Cs and Cr1 read about 5% high on the extraction and the first output steps by 13.81 mV per unit at tt against 13.16 mV on the schematic (offset1 bench). The ratio of Cs to Cr1 moves by 0.07%.
+
+WIRINGTABLE
 
 .. image:: integrator1_layout.png
 

@@ -132,7 +132,7 @@ The preamplifier loads were res_xhigh_po, whose temperature coefficient ngspice 
 Drawn wiring cut OTA1's unity-gain frequency
 --------------------------------------------
 
-The first layout of integrator1 put about 0.87 pF of wiring on sum1, against the 120 fF estimated for the schematic, and several pF on the vout1 and cf1_g tracks (integrator1.wiring_fF is 4.9 pF). With the drawn core OTA1's loop crossed at 4.92 MHz at ss_hot and ff_hot (stability1, merged extraction), below the specification's 5 MHz. OTA1's tail and sinks were widened together by about 10% (tail 21 units, sinks 39 units each), which keeps every current density and so every bias voltage. The drawn core now gives 5.33 MHz at ss_hot and 5.37 MHz at ff_hot, and OTA1's current rises by about 9 uA.
+The first layout of integrator1 put about 0.87 pF of wiring on sum1 (0.61 pF of it to ac ground and the rest to cf1_g), against the 120 fF estimated for the schematic, and 0.87 pF on the vout1 and cf1_g tracks together (integrator1.wiring_fF is 4.9 pF). With the drawn core OTA1's loop crossed at 4.92 MHz at ss_hot and ff_hot (stability1, merged extraction), below the specification's 5 MHz. OTA1's tail and sinks were widened together by about 10% (tail 21 units, sinks 39 units each), which keeps every current density and so every bias voltage. The drawn core now gives 5.33 MHz at ss_hot and 5.37 MHz at ff_hot, and OTA1's current rises by about 9 uA. The compact drawing (below) took the widening back out.
 
 Right-plate switches set the first integrator's offset
 ------------------------------------------------------
@@ -339,9 +339,63 @@ An operating point of OTA1 or OTA2 with its input driven 50 mV apart gave an out
 Step of vout1 per unit
 ----------------------
 
-The charge deck's vout1 steps by 13.76 mV per unit of Cr1 Vr at tt on the drawn core (model bench in the sign-off run in .ci/run on a clean clone of commit 855fedc), where Cr1 Vr divided by Cf1 from the 100 kHz small-signal values gives 13.13 mV. The 5% difference is not explained. The model takes the step from the transient, because vout1's range is what the model's step rows judge.
+The charge deck's vout1 steps by 13.76 mV per unit of Cr1 Vr at tt on the one-row drawing (model bench in the sign-off run in .ci/run on a clean clone of commit 855fedc), where Cr1 Vr divided by Cf1 from the 100 kHz small-signal values gives 13.13 mV. The 5% comes from the extraction. Magic counts the metal of rp1 that lies over the MIM bottom plates as capacitance to them, while in silicon the top plate, which is rp1 itself, screens them. On the compact drawing that is 47.4 fF to csb and 58.5 fF to crb, 5.5% and 5.4% of Cs and Cr1, and the offset1 bench at tt steps by 13.81 mV on the extraction against 13.16 mV on the schematic (signoff sim, commit aeb5bdb). The ratio of Cs to Cr1 moves by only 0.07%, so the mean is not moved, but the gain1 bench on the extraction reads a charge gain 0.05 to 0.08% above Cs/Cr1 from it. The figures stay as extracted, and the model takes the step from the transient, because vout1's range is what the model's step rows judge.
 
 The first integrator's charge error followed the selection pattern
 ------------------------------------------------------------------
 
 The charge deck first drove each copy of integrator1 with selections alternating every cycle, as the offset1 bench does. It gave -0.0000, -0.0018 and -0.0036 Cr1 Vr per cycle at x = -0.6, 0 and 0.6 (tt, integrator1 extracted), and the model then differed from the transistors by 0.30% FS at xin = -0.6 (modulator bench at tt by signoff sim), where the transistor run's mean sat 0.0022 below the ideal. The error depends on the pattern of selections and not only on x, because each reference switch injects its own charge. Each copy is now driven with the selections that the ideal loop makes at its input, one shared step is fitted to all three copies, and the error is -0.0018 to -0.0019 at all three inputs. Against the same transistor run the difference fell to 0.05% FS, and the sign-off run of 855fedc gives 0.027 to 0.107% FS over every corner and input.
+
+Compact first integrator
+------------------------
+
+The one-row drawing (2.65 by 0.19 mm) is replaced by one block of 289 by 169 um, drawn by layout/integrator1.tcl. OTA1 is back at its size before the one-row drawing (tail 19 units, sinks 35 units a device, pair 780/1.5 in 40 fingers so that each device splits into four equal parts). Six things failed on the way, each found by DRC, LVS or the wiring bench on the drawing of the time:
+
+- The kit's guard-ring tap contacts clashed where two ring sides meet and where two device cells abut. Each cell now keeps the contacts of one side, and the pieces are joined by metal1 of the script's own.
+- Two pfet wells 0.7 um apart broke the n-well spacing rule. The tail's ring now lies on the pair's, so that the wells merge.
+- With taps beside the gate contacts of mos_array1, vout1 and cf1_g carried 495 fF against the 450 fF bound. The array's rows now pair gate contact with gate contact and share one tap row between pairs, which took about 75 fF off cf1_g.
+- Painting Magic's fillblock layer was ignored without an error, because the kit's tech file locks it. The script unlocks it first.
+- Magic's DRC of the GDS with the fill block wants via1 metal past the cut on every side that meets the block (1,983 and 114 errors) and reported metal3 spacing at the block's edges. Every via1 pad is now wider, and the block's edges moved.
+- Magic reads the fill block back as obstruction on every metal plane and then shields the planes from each other with it, so the extraction of the GDS with the block had 2,119 fF of wiring and 103 fF on sum1, against 2,709 and 232 fF without it. The script writes build/integrator1_bare.gds before it paints the block, and `make merged` extracts that copy, while DRC and LVS check the GDS with the block.
+
+Merged extraction put a net's junction on one finger
+----------------------------------------------------
+
+For a finger whose drain and source are one net, Magic wrote the whole net's junction on that finger: 294 um2 on the pair's source node cs through a dummy, and 1.5 times the real figure on Cf1's channel. tools/merge_fingers.py now gives such a finger its drain area for its source as well, and two tests in tests/test_merge_fingers.py hold it.
+
+Right plate coupled to the phase lines
+--------------------------------------
+
+On the first compact drawing the offset1 row missed: the mean plus and minus 3 sigma of its 30 mismatch samples at tt read -1.052 to +0.496% FS against plus and minus 0.9% FS, with the nominal offset at -0.205% FS (signoff sim, the drawing as merged at commit 17d5f77). The schematic gives -0.118% FS nominal. Removing capacitors from a copy of the merged extraction showed where the difference came from. Without rp1's 0.54 fF to the four right-plate phases (0.253 fF to phi2, 0.076 to phi2b, 0.099 to phi1, 0.111 to phi1b) the offset was -0.139% FS, and each femtofarad to one line moved it by about 0.35% FS, with opposite signs for a line and its complement. rp1 floats between the opening of its phi1 switch and the closing of its phi2 switch, so a phase edge in that time leaves charge on it. rp1's metal2 ran under the enable lines of its tg_s row, nearer to phi2's line than to phi2b's. Three attempts followed, each run at tt with the fixed seeds that signoff run uses and with four other sets of seeds (signoff sim --seed 1 to 4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Nominal (% FS)
+     - 3 sigma bound, signoff's seeds (% FS)
+     - Other seeds (% FS)
+   * - OTA1 back at its size, first compact drawing (17d5f77)
+     - -0.205
+     - -1.052
+     - -0.953 (seed 2, on the helper's copy of the same drawing)
+   * - vss shield on metal2 between rp1 and the enable lines (a37848a)
+     - -0.146
+     - -0.993
+     - -0.758, -0.894, -0.606, -0.935
+   * - tg_s at 0.84 um, the narrowest nfet whose half-size dummy the kit allows (aeb5bdb)
+     - -0.126
+     - -0.849
+     - -0.678, -0.623
+
+The shield brought rp1's couplings to 0.073 fF (phi2) against 0.072 fF (phi2b) and 0.094 against 0.109 fF for phi1 and phi1b, and the row rp1_clock_balance holds the summed difference at or below 0.05 fF. The narrower switch takes a sixth off the channel charge that the right-plate switches leave each cycle. The row is met with signoff's seeds by 0.05% FS. With the shield the bound lay between -0.61 and -0.99% FS over five sets of seeds, and with the narrower switch between -0.62 and -0.85% FS over three, because the sigma of 30 samples itself varies by about 13%. The mean, about -0.2% FS, is the right-plate switches' charge and does not depend on the draw. A dc Monte Carlo of OTA1 alone over 120 seeds, run once outside the benches, gave an input offset sigma of 0.42 mV, most of it from the pair, which may not grow. Chopping OTA1 is the remedy that the chopped mode brings.
+
+Loop sign read at 1 Hz
+----------------------
+
+The first form of the loop-sign figure was the phase of T at 1 Hz, the frequency at which loop_gain_db is read. At tt, stability2 gave 33 to 38 degrees (signoff sim, commit b97db88), and at ff_hot 50 to 59 degrees (commit 45b4f04), although both loops are in negative feedback. Leakage of the switches on the summing node gives the feedback network a pole near 1 Hz, so T turns towards 90 degrees below it. The figure lf_phase_deg is now the phase at 100 Hz, above that corner and below the dominant pole. It reads -6.2 to -1.6 degrees over the corners checked (stability1 on the drawn core at ff_hot and ss_cold, stability2 at ff_hot, commit 1ced89a), and the loop-sign rows hold it within plus and minus 45 degrees, which an inverted loop, near 180 degrees, cannot meet.
+
+Right-plate switch on the delayed phase
+---------------------------------------
+
+A copy of the one-row drawing with the vg switch of rp1 gated by phi1d and phi1db, in its schematic and its layout alike, passed LVS and moved offset1 at tt only from -0.231 to -0.202% FS, but gain1 read +0.433% at tt and +0.163% at ss_cold against plus and minus 0.1% (signoff sim, commit 2c18d48). On the compact drawing the same slip gave +0.660, +0.302, +0.318 and +0.975% at tt, ss_cold, ss_hot and ff_hot, with DRC and LVS clean (commit b581ae9). It is the planted fault right_plate_on_phi1d.

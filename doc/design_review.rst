@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who were given only the specification and the plan. They worked concrete cases through it by hand and with the ideal difference-equation loop. A second reading of the plan added two more cases. The first landing was then read again from its netlists, benches and a whole sign-off run, and the plan's later sections (drawn core, model, decimator and simulation cost) by reading and arithmetic, which added the cases from OTA2's phi1 load switch onward. The table keeps each fault that held, its severity, the fix that the design now carries, and the bench or test that covers it. Where that bench does not exist yet the entry says so.
+The plan was reviewed before any circuit was drawn, by reviewers who were given only the specification and the plan. They worked concrete cases through it by hand and with the ideal difference-equation loop. A second reading of the plan added two more cases. The first landing was then read again from its netlists, benches and a whole sign-off run, and the plan's later sections (drawn core, model, decimator and simulation cost) by reading and arithmetic, which added the cases from OTA2's phi1 load switch onward. The signed-off design with the drawn core, the model and the decimator was then read from its netlists, layout, benches and a whole sign-off run, the plan's section on the work beyond the specification by reading and arithmetic, and the modulator deck was run again at other tolerances, which added the cases from the model's faults onward. The table keeps each fault that held, its severity, the fix that the design now carries, and the bench or test that covers it. Where that bench does not exist yet the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +99,76 @@ The plan was reviewed before any circuit was drawn, by reviewers who were given 
      - serious
      - 26-bit arithmetic throughout the decimator.
      - The decimator bench drives the decimator from the model at x = +1.44 and -1.44 (unbroken runs of 9,214 ones and 9,191 zeros) and checks that the words there read +2^24 and -2^24. The planted fault differentiator_short makes the differentiators 25 bits wide and fails decimator_bench.
+
+   * - No planted fault moves a figure of the model, although the specification asks that one circuit fault do so.
+     - serious
+     - Open. A fault on OTA1 aimed at the model's sndr row is part of the chopped-mode work that follows.
+     - Not covered yet.
+   * - The model's peak SNDR rests on one noise draw, which carries 2.2 dB less in-band power than white noise of its rms. Over 16 seeds the worst corner peaks at 87.2 dB, not 88.15 dB.
+     - serious for the figures
+     - Open, with the chopped-mode work: several seeds near the peak, and the in-band noise of a -60 dBFS run held to the estimate.
+     - Not covered yet.
+   * - The decimator's first two words after reset are partial sums marked valid, so a host that adds every valid word counts charge that never flowed.
+     - serious for a coulomb count
+     - Open, with the chopped-mode work: valid held low until the filter has filled.
+     - Not covered yet.
+   * - The measurement readers took a NaN value or time, a record shorter than the asked cycles, bits of 0 and 1 and NaN strobe samples, and gave a finite figure.
+     - moderate
+     - read_wrdata refuses values and times that are not finite, Clock.window refuses a record that does not cover the window, weighted_mean takes only bits of plus and minus 1, and sample raises on NaN.
+     - pytest: tests/test_waveform.py, test_clock.py, test_bitstream.py, test_edges.py and test_posts.py, with the bad records in tests/cases/.
+   * - A right-plate switch on the delayed phase, or a switch without its half-size dummy, changes the charge per cycle by a few tenths of a percent, below every mean-error row, and offset1 ran at x = 0 only.
+     - moderate
+     - The gain1 bench runs the drawn core alone at x = -0.6, 0 and 0.6 and holds the charge gain against Cs/Cr1 within plus and minus 0.1%. A netlist test checks every switch's phase, its complement and its half-size dummies from the integrators' connectivity.
+     - The row gain1 of signoff/integrator1.toml at every corner, the planted fault right_plate_on_phi1d (caught by gain1 at every corner), and tests/test_switches.py.
+   * - The comparator bench drove its strobe with ideal 0.3 ns edges, loaded q and qb with 5 fF and biased from a bench diode. The clockgen bench drove rst ideally and loaded the phases with 1 pF and 0.1 pF stand-ins.
+     - moderate
+     - Strobe, clk and rst through 100 ohm with 2 ns edges, the bias cell, and the real next stages: the buffer and dacdrv on q, and on each phase the switch cells that it drives in the modulator, with copsig's wire estimates.
+     - The comparator and clockgen benches at every corner and their rows.
+   * - A stability bench could pass a loop in positive feedback, because the phase margin was 180 degrees plus the loop phase at unity gain, with no check of the sign.
+     - moderate
+     - The stability decks print the loop gain's phase at 100 Hz, below the dominant pole and above the summing nodes' leakage corner, and it must lie within plus and minus 45 degrees. An inverted loop reads near 180 degrees.
+     - The rows loop_sign_ota1 and loop_sign_ota2 of signoff/copsig.toml and loop_sign_ota1 of signoff/integrator1.toml.
+   * - Nothing bounded an overlap of the delayed phases, which would short vrefp to vmid through two transmission gates.
+     - minor
+     - overlap_ns is taken between the 10% points of the ending and the starting phase and of their complements, on both edges, and held at zero.
+     - The row clock_overlap at every corner. A copy of clockgen with its non-overlap feedback tied off read 6.9 ns.
+   * - The drawn core was one 2.65 mm row of 0.50 mm2, with 0.61 pF from sum1 to ac ground, 0.87 pF on vout1 and cf1_g, rp1 within 1 um of clock risers, Cin2's tracks 0.8 um apart for 635 um, the sinks not common-centroid, and OTA1 10% wider for the wiring.
+     - serious for power and matching
+     - A two-dimensional drawing of 289 by 169 um with a shielded sum1 spine, common-centroid arrays and pair, and clocks from the top edge only. OTA1 is back at its size before the one-row drawing.
+     - The rows area, sum1_wiring, output_wiring, rp1_clock, rp1_clock_balance and cin2_wiring of signoff/integrator1.toml (the wiring bench), the OTA1 stability rows on the drawn core, and the row power_compact (305 uW at tt).
+   * - Magic counts rp1's metal over the MIM bottom plates as capacitance, which the top plate screens in silicon, so the extraction adds about 5% to Cs and Cr1.
+     - minor, figures
+     - The figures stay as extracted, and the design notes and the datasheet say so. The transient step per unit (13.81 mV at tt, extracted) is 5% above the 13.13 mV that the unit values give, and the schematic's step is 13.16 mV.
+     - The offset1 bench's step_mv on the extraction and on the schematic, and the capacitors bench.
+   * - No metal fill was drawn or blocked, so a chip's fill would add capacitance near sum1, rp1 and the arrays that no extraction holds.
+     - minor
+     - The kit's fill-blocking layer covers mos_array1, the sum1 spine, the pair, the right-plate row with rp1's path and mim_array1 on metal1 to metal5.
+     - DRC of signoff/integrator1.toml on the drawing with the block.
+   * - The documents drifted from the run: SNDRs from an older run, "several pF" on vout1 where the extraction had 37 and 828 fF, and the agreement quoted without its resolution.
+     - minor
+     - Every figure in the datasheet and README names the run that made it, and the agreement is given with the 0.027% FS step of the 200-cycle mean. vout2's extremes in the model's steps are part of the chopped-mode work.
+     - The datasheet's run names.
+   * - The select-change row counted an edge made by the bench's start: at tt with xin = 0.95, selp rose 0.3 ns into the run during reset, out of the .ic that started the dacdrv latch, because neither latch in the decision path had a reset.
+     - moderate
+     - The comparator's SR latch and the dacdrv latch are cleared by rstob, the .ic lines are gone, and select_changes and wrong_decisions count from rst's fall.
+     - The modulator bench at every corner and input, and its run at tt with xin = 0.95 in the design notes.
+   * - Six modulator runs at inputs and crossings that no bench uses gave 0.04 to 0.31% FS, agreement within 0.161% FS and power up to 347 uW at 1.98 V. Their only miss was the select-change case above.
+     - none beyond that case
+     - None needed.
+     - The range crossings of doc/crossings.rst run the blocks' short benches at the crossings.
+   * - The chopped mode: the input chopper's shuttle charge into sum1, the chopper inside OTA1's loop in the default mode, a chopped noise row that chopping alone cannot meet, the 300 uW target after the redraw, and the CPU budget of the chopped mode.
+     - serious
+     - The compact drawing leaves room beside the pair, the folding nodes and the top mirror for the chopper's switches, and the power target after the redraw is 305 uW. The rest is the chopped-mode work.
+     - The row power_compact. The chopper's rows are not built yet.
+   * - Lesser points on the redraw: the bound on sum1's wiring counts its shields, and vout1 and cf1_g are bounded as well; the wires between the blocks keep their estimates in copsig.spice.
+     - minor
+     - Both are in the wiring bench's figures, and cells/copsig.spice keeps the estimated loads of the phase and select lines.
+     - The rows sum1_wiring and output_wiring.
+   * - The modulator's figures rest on one tolerance, and the decision path goes wrong at the default: 12.99% FS and 24 wrong decisions under trap at reltol 1e-3, and under gear a dacdrv output that moved 4.3 ns after d while its gate was low.
+     - serious
+     - The deck keeps reltol 3e-4 and says why. The design notes record the modulator at tt and ss_cold, xin = 0.6, at 3e-4 and 1e-4, and the latches bench shows that the closed latches move by less than 8 mV at every corner, so the late edge is an error of the loose tolerance and the hold needs no repair.
+     - The rows dacdrv_hold and sr_hold (latches bench, every corner), and the design notes' tolerance runs.
+   * - A budget of 150 CPU minutes does not keep two cores of the slower machine inside CI's 120 minutes.
+     - serious for CI
+     - The budget is relative, at most 1.2 times the bench CPU of commit 235d39d measured on the same machine at the same load. The transient decks use KLU, the comparator's offset is found by successive approximation, and the clockgen deck runs at reltol 1e-4 with a 2 ns step limit.
+     - .ci/run's CPU table, and the README's comparison with 235d39d's benches run beside it.
