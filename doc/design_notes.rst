@@ -399,3 +399,77 @@ Right-plate switch on the delayed phase
 ---------------------------------------
 
 A copy of the one-row drawing with the vg switch of rp1 gated by phi1d and phi1db, in its schematic and its layout alike, passed LVS and moved offset1 at tt only from -0.231 to -0.202% FS, but gain1 read +0.433% at tt and +0.163% at ss_cold against plus and minus 0.1% (signoff sim, commit 2c18d48). On the compact drawing the same slip gave +0.660, +0.302, +0.318 and +0.975% at tt, ss_cold, ss_hot and ff_hot, with DRC and LVS clean (commit b581ae9). It is the planted fault right_plate_on_phi1d.
+
+Tolerance of the modulator deck
+-------------------------------
+
+The modulator deck runs trapezoidal integration at reltol = 3e-4 with KLU and a 20 ns step limit. At ngspice's default of 1e-3 the same deck gave 12.99% FS and 24 wrong decisions at tt, xin = 0.6 (trapezoidal), and under gear late reference-select edges, where the latches bench shows that the closed latches hold (the entry above), so 1e-3 is an error of the simulation and not of the circuit. The deck was run at 3e-4 and at 1e-4 at tt and ss_cold with xin = 0.6, each with signoff sim on a copy of the project that differed only in the deck's reltol:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, design
+     - reltol
+     - mean_error_pct (% FS)
+     - wrong_decisions
+     - select_changes
+     - Time points
+     - cpu_s
+   * - tt, commit 92b6d55
+     - 3e-4
+     - 0.131
+     - 0
+     - 0
+     - 90,519
+     - 308
+   * - tt, commit 92b6d55
+     - 1e-4
+     - 0.131
+     - 0
+     - 0
+     - 136,024
+     - 395
+   * - ss_cold, commit 92b6d55
+     - 3e-4
+     - 0.104
+     - 0
+     - 0
+     - 89,736
+     - 309
+   * - ss_cold, commit 92b6d55
+     - 1e-4
+     - 0.104
+     - 0
+     - 0
+     - 143,237
+     - 446
+   * - tt, one-row drawing, commit ecff494
+     - 3e-4
+     - 0.319
+     - 0
+     - 0
+     - not kept
+     - 285
+   * - tt, one-row drawing, commit ecff494
+     - 1e-4
+     - 0.292
+     - 0
+     - 0
+     - not kept
+     - 384
+   * - ss_cold, one-row drawing, commit ecff494
+     - 3e-4
+     - 0.265
+     - 0
+     - 0
+     - not kept
+     - 297
+   * - ss_cold, one-row drawing, commit ecff494
+     - 1e-4
+     - 0.265
+     - 0
+     - 0
+     - not kept
+     - 411
+
+On commit 92b6d55, 8 of the 200 bits differ between the two tolerances at tt and none at ss_cold, and the weighted means agree. On the one-row drawing they differed by one step of the 200-cycle mean (0.027% FS) at tt. The four runs of each commit ran together on the same machine, so their CPU times compare with each other only. 3e-4 is kept, at two thirds of the CPU of 1e-4.
