@@ -28,6 +28,19 @@ set numdgt=15
 set ngbehavior=hsa
 """
 
+# Cf1 and Cin2 gate-to-channel capacitance at each gate level, their gates on vgate_f and
+# vgate_i and their channels through vch_f and vch_i
+CV_SWEEP = """foreach level {levels}
+  alter vgate_f dc = $level
+  alter vgate_i dc = $level
+  ac lin 1 100k 100k
+  let w = 2 * pi * 100e3
+  let cf1 = abs(imag(i(vch_f))) / w
+  let cin2 = abs(imag(i(vch_i))) / w
+  echo "cv $level $&cf1 $&cin2"
+end
+"""
+
 NOMINAL = """copsig block parameters: capacitors, OTA gains and output limits
 .include {header}
 .include {netlist}
@@ -101,16 +114,7 @@ echo "param cs $&cs"
 echo "param cr1 $&cr1"
 echo "param cr2 $&cr2"
 echo "param cf2 $&cf2"
-foreach level {levels}
-  alter vgate_f dc = $level
-  alter vgate_i dc = $level
-  ac lin 1 100k 100k
-  let w = 2 * pi * 100e3
-  let cf1 = abs(imag(i(vch_f))) / w
-  let cin2 = abs(imag(i(vch_i))) / w
-  echo "cv $level $&cf1 $&cin2"
-end
-.endc
+""" + CV_SWEEP + """.endc
 .end
 """
 

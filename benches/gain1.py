@@ -33,16 +33,7 @@ vch_i_s ch_i_s 0 {vg}
 
 .options klu=0
 .control
-foreach level {levels}
-  alter vgate_f dc = $level
-  alter vgate_i dc = $level
-  ac lin 1 100k 100k
-  let w = 2 * pi * 100e3
-  let cf1 = abs(imag(i(vch_f))) / w
-  let cin2 = abs(imag(i(vch_i))) / w
-  echo "cv $level $&cf1 $&cin2"
-end
-.endc
+""" + blocks.CV_SWEEP + """.endc
 .end
 """
 

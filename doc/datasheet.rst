@@ -608,6 +608,9 @@ Each is a patch in tests/faults/, applied by signoff to a copy of the project, a
    * - cs_plates_swapped
      - Cs's plates swapped in the layout
      - LVS of integrator1
+   * - right_plate_on_phi1d
+     - the right-plate switch from vg to rp1 on phi1d instead of phi1, in schematic and layout alike, so that LVS passes
+     - row gain1 of the drawn core at every corner
    * - ota2_short_cascodes
      - OTA2's NMOS cascodes at L = 0.5 um instead of 3 um, which lowers OTA2's gain and so the model's l2
      - row loop_gain_ota2_low_supply (57.2 dB at ff, 85 C, 1.62 V in a trial run of stability2 on the patched netlists; in the sign-off run of 855fedc it was aimed at loop_gain_ota2, 58.0 dB at ff_hot)
