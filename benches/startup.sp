@@ -34,7 +34,8 @@ cbit bit 0 20f
 
 .save v(bit) v(clk) v(xdut.vout1) v(xdut.phi1)
 * reltol below the default, because at the default the latches flip numerically on a long time step
-.options method=trap reltol=3e-4 klu
+* damped trapezoid, as in the modulator deck
+.options method=trap reltol=3e-4 klu xmu=0.45
 .control
 tran 2n 116.3u 0 20n
 * fifteen digits, because two accepted time points can lie within ten digits of each other

@@ -10,7 +10,8 @@ vin_src vin_s 0 pwl(0 {vmid+0.5} {15.25*tclk} {vmid+0.5} {15.25*tclk+2n} {vmid-0
 
 .save v(clk) v(xdut.vout1) v(xdut.vout2)
 * reltol below the default, because at the default the latches flip numerically on a long time step
-.options method=trap reltol=3e-4 klu
+* damped trapezoid, as in the modulator deck
+.options method=trap reltol=3e-4 klu xmu=0.45
 .control
 tran 2n 108.4u 0 20n
 * fifteen digits, because two accepted time points can lie within ten digits of each other

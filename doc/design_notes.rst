@@ -472,4 +472,14 @@ The modulator deck runs trapezoidal integration at reltol = 3e-4 with KLU and a 
      - not kept
      - 411
 
-On commit 92b6d55, 8 of the 200 bits differ between the two tolerances at tt and none at ss_cold, and the weighted means agree. On the one-row drawing they differed by one step of the 200-cycle mean (0.027% FS) at tt. The four runs of each commit ran together on the same machine, so their CPU times compare with each other only. 3e-4 is kept, at two thirds of the CPU of 1e-4.
+On commit 92b6d55, 8 of the 200 bits differ between the two tolerances at tt and none at ss_cold, and the weighted means agree. On the one-row drawing they differed by one step of the 200-cycle mean (0.027% FS) at tt. The four runs of each commit ran together on the same machine, so their CPU times compare with each other only. 3e-4 is kept, at two thirds of the CPU of 1e-4. These runs used the undamped trapezoid, which the modulator deck has since left (below).
+
+Latched StrongARM swapped by the undamped trapezoid
+---------------------------------------------------
+
+With tg_s at 0.84 um the modulator at ss_hot, xin = 0.6, read a mean error of 2.06% FS with one wrong decision (the sign-off run in .ci/run on a clean clone of commit 1cee9ff, and the same in that of aeb5bdb). In cycle 123 vout2 sat 31.8 mV above vmid, the StrongARM decided for it, and 983 ns later, 7 ns after clk fell and with the strobe still high, its outputs swapped in one 0.85 ns time step that followed steps of 0.7, 1.5 and 2.1 ns. The inputs, the supplies and the preamplifier's 285 mV output did not move, so it is the swap of the entry on long time steps above, an error of the solver in a latched state and not of the circuit, which the new trajectory reached once. The same run without the swap came from each of three changes made alone: a 10 ns step limit (104,347 time points, 275 s), reltol = 2e-4 (106,961 points, 297 s) and the trapezoid damped by xmu = 0.45 (86,943 points, 230 s), all three with a mean error of 0.030% FS and no wrong decision (signoff sim, the three run together on commit 1cee9ff). The modulator, steps and startup decks now run the damped trapezoid.
+
+Noise band past a rounded sweep end
+-----------------------------------
+
+With fifteen digits in the model bench's ngspice process, the noise spectrum's last frequency came out as 9.999999999999892e8 Hz, and the integration to 1 GHz refused the band (model bench at every corner, the sign-off run of 1cee9ff). integrate_density now allows the band's ends to pass the record's ends by one part in 1e9, and clips them there.

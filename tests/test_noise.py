@@ -55,5 +55,17 @@ def test_bad_density(frequency, density, f1, f2):
         integrate_density(frequency, density, f1, f2)
 
 
+def test_band_edge_rounded_by_the_sweep():
+    frequency = np.array([1e3, 1e6, 9.999999999999892e8])
+    density = np.full(3, 1e-16)
+    assert integrate_density(frequency, density, 1e3, 1e9) == pytest.approx(1e-16 * (1e9 - 1e3))
+
+
+def test_band_past_the_record_by_more_than_rounding():
+    frequency = np.array([1e3, 1e6, 0.999999e9])
+    with pytest.raises(ValueError, match="not within"):
+        integrate_density(frequency, np.full(3, 1e-16), 1e3, 1e9)
+
+
 def test_rss():
     assert rss([3e-6, 4e-6]) == pytest.approx(5e-6)

@@ -20,6 +20,9 @@ def in_band(variance, fs, f1, f2):
     return variance * (f2 - f1) / (fs / 2)
 
 
+ROUNDING = 1e-9
+
+
 def integrate_density(frequency, density, f1, f2):
     """Integrate a noise density (V^2/Hz) from f1 to f2 in V^2.
 
@@ -32,10 +35,13 @@ def integrate_density(frequency, density, f1, f2):
         raise ValueError("frequencies must be positive and increasing")
     if np.any(density <= 0):
         raise ValueError("noise density must be positive")
-    if f1 < frequency[0] or f2 > frequency[-1] or f1 >= f2:
+    # a decade sweep's end points come out of ngspice a few parts in 1e14 off their decades
+    low, high = frequency[0] * (1 - ROUNDING), frequency[-1] * (1 + ROUNDING)
+    if f1 < low or f2 > high or f1 >= f2:
         raise ValueError(
             f"band {f1:g} to {f2:g} Hz is not within {frequency[0]:g} to {frequency[-1]:g} Hz"
         )
+    f1, f2 = max(f1, frequency[0]), min(f2, frequency[-1])
 
     log_f, log_s = np.log(frequency), np.log(density)
     inside = (frequency > f1) & (frequency < f2)
