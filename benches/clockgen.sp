@@ -51,8 +51,8 @@ xbias vddl vss ibias vbp vbpc vbn vbnc bias
 vout2_src vout2_s 0 {vdd/2 + 0.02}
 rout2 vout2_s vout2 1k
 xcmp vddl vss vout2 vmid strobe d db vbn rstob comparator
-xdac vddl vss d phi2d phi1 selp selpb seln selnb rstob dacdrv
-xbuf d vss vss vddl vddl bit sky130_fd_sc_hd__buf_2
+xdac vddl vss d phi2d phi1 selp selpb seln selnb rstob dl dacdrv
+xbuf dl vss vss vddl vddl bit sky130_fd_sc_hd__buf_2
 cbit bit 0 20f
 cw_selp selp 0 80f
 cw_selpb selpb 0 80f

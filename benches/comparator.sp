@@ -33,15 +33,15 @@ rrstb rstb_s rstb 100
 
 xdut vdd vss inp inn clk q qb vbn rstb comparator
 
-* q's next stages as in copsig, the output buffer and dacdrv; qb drives nothing there.
+* q's next stage as in copsig, dacdrv with the output buffer on its latch; qb drives nothing there.
 * dacdrv's gates are held low, because its D pin is an inverter input whatever the latch does.
-xbuf q vss vss vdd vdd bit sky130_fd_sc_hd__buf_2
-cbit bit 0 20f
 vphi1 phi1_s 0 0
 rphi1 phi1_s phi1 100
 vphi2d phi2d_s 0 0
 rphi2d phi2d_s phi2d 100
-xdac vdd vss q phi2d phi1 selp selpb seln selnb rstb dacdrv
+xdac vdd vss q phi2d phi1 selp selpb seln selnb rstb dl dacdrv
+xbuf dl vss vss vdd vdd bit sky130_fd_sc_hd__buf_2
+cbit bit 0 20f
 cw_selp selp 0 80f
 cw_selpb selpb 0 80f
 cw_seln seln 0 80f

@@ -30,7 +30,9 @@ rphi1 phi1_s phi1 100
 vphi2d phi2d_s 0 pwl(0 0 150n 0 152n {vdd} 1140n {vdd} 1142n 0 1250n 0 1252n {vdd} 2200n {vdd} 2202n 0)
 rphi2d phi2d_s phi2d 100
 
-xdac vdd vss d phi2d phi1 selp selpb seln selnb rstb dacdrv
+xdac vdd vss d phi2d phi1 selp selpb seln selnb rstb dl dacdrv
+xbuf dl vss vss vdd vdd bit sky130_fd_sc_hd__buf_2
+cbit bit 0 20f
 
 * reference switches of both integrators, with the select wire loads
 xscr1_p vrefp vrefp selp selpb vdd vss tg_l
@@ -51,10 +53,10 @@ rstrobe strobe_s strobe 100
 
 xcmp vdd vss inp vmid strobe q qb vbn rstb comparator
 
-* q's next stages as in copsig: the output buffer and a second dacdrv
-xbuf q vss vss vdd vdd bit sky130_fd_sc_hd__buf_2
-cbit bit 0 20f
-xdac_q vdd vss q phi2d phi1 selp_q selpb_q seln_q selnb_q rstb dacdrv
+* q's next stage as in copsig, a second dacdrv with the output buffer on its latch
+xdac_q vdd vss q phi2d phi1 selp_q selpb_q seln_q selnb_q rstb dl_q dacdrv
+xbuf_q dl_q vss vss vdd vdd bit_q sky130_fd_sc_hd__buf_2
+cbit_q bit_q 0 20f
 cw_selp_q selp_q 0 80f
 cw_selpb_q selpb_q 0 80f
 cw_seln_q seln_q 0 80f

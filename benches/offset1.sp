@@ -35,7 +35,7 @@ rd d_s d 100
 
 xbias vdd 0 ibias vbp vbpc vbn vbnc bias
 xclk vdd 0 clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe rsto rstob clockgen
-xdac vdd 0 d phi2d phi1 selp selpb seln selnb rstob dacdrv
+xdac vdd 0 d phi2d phi1 selp selpb seln selnb rstob dl dacdrv
 
 xi1 vdd 0 vin vmid vrefp vrefn vg vcap vout1 vout1 sum1 cin2_g cin2_ch
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rsto rstob

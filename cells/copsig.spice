@@ -14,10 +14,10 @@ xi2 vdd vss vout1 vcap vmid vrefp vrefn vg cin2_g cin2_ch vout2 vout2 sum2
 
 * decision on phi2's falling edge, held by the SR latch inside; both latches cleared in reset
 xcmp vdd vss vout2 vmid strobe d db vbn rstob comparator
-xdac vdd vss d phi2d phi1 selp selpb seln selnb rstob dacdrv
+xdac vdd vss d phi2d phi1 selp selpb seln selnb rstob dl dacdrv
 
-* bitstream output
-xbuf d vss vss vdd vdd bit sky130_fd_sc_hd__buf_2
+* bitstream from the latch that selects the references, so the output is the bit fed back
+xbuf dl vss vss vdd vdd bit sky130_fd_sc_hd__buf_2
 
 * estimated wire loads of the phase and reference-select lines
 cw_phi1 phi1 vss 150f

@@ -14,6 +14,7 @@ C {devices/opin.sym} -400 240 0 0 {name=p7 lab=selpb}
 C {devices/opin.sym} -400 280 0 0 {name=p8 lab=seln}
 C {devices/opin.sym} -400 320 0 0 {name=p9 lab=selnb}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=rstb}
+C {devices/opin.sym} -400 400 0 0 {name=p11 lab=dl}
 T {decision latch, transparent during phi1, dl low while rstb is low} 0 -80 0 0 0.3 0.3 {}
 C {sky130_stdcells/dlrbp_1.sym} 100 0 0 0 {name=xlat VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 10 -20 0 0 {name=l1 sig_type=std_logic lab=d}
