@@ -8,7 +8,7 @@ import numpy as np
 
 import blocks
 from copsig import (Clock, NOMINAL_GAIN, compile_model, crossings, mean_error_pct, read_wrdata,
-                    run_model, sample, strobe_bits, weighted_mean, wrong_decisions)
+                    run_model, sample, selections, strobe_bits, weighted_mean, wrong_decisions)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "modulator.sp"
@@ -57,6 +57,30 @@ def select_changes(time, phi2d, selects, vdd, release):
     return count
 
 
+def applied_selections(time, phi2d, selp, seln, starts, period, vdd):
+    """Reference selection (+1 or -1) in the middle of each cycle's phi2d pulse."""
+    rises = crossings(time, phi2d, vdd / 2, rising=True)
+    falls = crossings(time, phi2d, vdd / 2, rising=False)
+    middles = []
+    for start in starts:
+        rise = rises[(rises >= start) & (rises < start + period)]
+        if rise.size != 1:
+            raise ValueError(f"{rise.size} rising edges of phi2d in the cycle from {start:.6g} s")
+        fall = falls[falls > rise[0]]
+        if fall.size == 0:
+            raise ValueError(f"phi2d rises at {rise[0]:.6g} s and never falls")
+        middles.append((rise[0] + fall[0]) / 2)
+    return selections(time, selp, seln, np.array(middles), vdd)
+
+
+def feedback_mismatches(bits, applied):
+    """Cycles whose output bit is not the reference selection applied in the same cycle."""
+    bits, applied = np.asarray(bits), np.asarray(applied)
+    if bits.shape != applied.shape:
+        raise ValueError(f"{bits.size} bits for {applied.size} selections")
+    return int(np.count_nonzero(bits != applied))
+
+
 def wrong_decisions_after(release, bits, time, vout2, vmid, strobes):
     after = strobes > release
     return wrong_decisions(bits[after], time, vout2, vmid[after], strobes[after])
@@ -92,6 +116,7 @@ def measure(directory, vdd, xin):
 
     release = release_time(time, wave["v(rst)"], vdd)
     strobes = strobe_times(time, wave["v(xdut.strobe)"], vdd)
+    # bits in phi2, while the latch that drives bit is closed
     bits = strobe_bits(time, wave["v(bit)"], CLOCK.starts(1, CYCLES) + 0.75 * CLOCK.period, vdd)
     vmid = sample(time, wave["v(vmid)"], strobes - 1e-9)
 
@@ -99,6 +124,9 @@ def measure(directory, vdd, xin):
     supply = np.trapezoid(current, span) / (span[-1] - span[0])
     _, vout1 = CLOCK.window(time, wave["v(xdut.vout1)"], *MEASURED)
     _, vout2 = CLOCK.window(time, wave["v(xdut.vout2)"], *MEASURED)
+
+    applied = applied_selections(time, wave["v(xdut.phi2d)"], wave["v(xdut.selp)"], wave["v(xdut.seln)"],
+                                 CLOCK.starts(1, CYCLES), CLOCK.period, vdd)
 
     mean = weighted_mean(bits)
     return bits, {
@@ -112,6 +140,7 @@ def measure(directory, vdd, xin):
         "vout2_max_v": vout2.max(),
         "select_changes": select_changes(time, wave["v(xdut.phi2d)"],
                                          [wave["v(xdut.selp)"], wave["v(xdut.seln)"]], vdd, release),
+        "feedback_mismatches": feedback_mismatches(bits, applied),
     }
 
 
@@ -135,10 +164,13 @@ def main():
     except blocks.BlockError as error:
         sys.exit(str(error))
     run_transistors(directory, header, netlist, xin)
-    bits, figures = measure(directory, vdd, xin)
+    try:
+        bits, figures = measure(directory, vdd, xin)
+    except ValueError as error:
+        sys.exit(f"measurement failed: {error}")
     model_bits, model_mean_value, run = model_mean(directory, params, xin)
 
-    integer = {"wrong_decisions", "select_changes"}
+    integer = {"wrong_decisions", "select_changes", "feedback_mismatches"}
     for name, value in figures.items():
         print(f"{name} = {value}" if name in integer else f"{name} = {value:.5g}")
     print(f"model_bitstream_mean = {model_mean_value:.5f}")
@@ -148,7 +180,7 @@ def main():
     print(f"model_vout1_max_v = {run['vout1'][MEASURED[0] - 1:].max():.4f}")
     for name in ("error_offset", "error_slope", "gain_in", "coupling", "leak1", "leak2", "step1_v"):
         print(f"model_{name} = {params[name.upper()]:.6g}")
-    print("transistors: bitstream_mean to select_changes; model, from blocks simulated in this run: model_*")
+    print("transistors: bitstream_mean to feedback_mismatches; model, from blocks simulated in this run: model_*")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

@@ -64,3 +64,39 @@ def test_wrong_decisions_count_from_release(release, count):
     # vout2 is above vmid throughout, so every -1 is wrong
     bits = np.array([-1, 1, -1, -1])
     assert modulator.wrong_decisions_after(release, bits, TIME, vout2, vmids, strobes) == count
+
+
+# cycles of 2 us from 0.5 us; phi2d high from 1.6 to 2.4 us in each, selp in the
+# first two cycles and seln in the third
+STARTS = np.array([0.5e-6, 2.5e-6, 4.5e-6])
+PHI2D_CYCLES = pulses(STARTS + 1.1e-6, width=0.8e-6)
+SELP_CYCLES = pulses(STARTS[:2] + 1.1e-6, width=0.8e-6)
+SELN_CYCLES = pulses(STARTS[2:] + 1.1e-6, width=0.8e-6)
+
+
+def test_applied_selections():
+    applied = modulator.applied_selections(TIME, PHI2D_CYCLES, SELP_CYCLES, SELN_CYCLES, STARTS, 2e-6, VDD)
+    assert list(applied) == [1, 1, -1]
+    swapped = modulator.applied_selections(TIME, PHI2D_CYCLES, SELN_CYCLES, SELP_CYCLES, STARTS, 2e-6, VDD)
+    assert list(swapped) == [-1, -1, 1]
+
+
+def test_applied_selections_reject_both_lines_high():
+    with pytest.raises(ValueError, match="both high"):
+        modulator.applied_selections(TIME, PHI2D_CYCLES, SELP_CYCLES, SELP_CYCLES, STARTS, 2e-6, VDD)
+
+
+def test_applied_selections_reject_a_missing_phi2d_pulse():
+    phi2d = pulses(STARTS[:2] + 1.1e-6, width=0.8e-6)
+    with pytest.raises(ValueError, match="0 rising edges of phi2d"):
+        modulator.applied_selections(TIME, phi2d, SELP_CYCLES, SELN_CYCLES, STARTS, 2e-6, VDD)
+
+
+@pytest.mark.parametrize("bits, count", [([1, 1, -1], 0), ([1, -1, -1], 1), ([-1, -1, 1], 3)])
+def test_feedback_mismatches(bits, count):
+    assert modulator.feedback_mismatches(np.array(bits), np.array([1, 1, -1])) == count
+
+
+def test_feedback_mismatches_need_one_selection_a_bit():
+    with pytest.raises(ValueError, match="3 bits for 2 selections"):
+        modulator.feedback_mismatches(np.array([1, 1, -1]), np.array([1, 1]))
