@@ -24,10 +24,11 @@ module sinc3_decimator #(
     end
   end
 
-  // bit changes just after clk rises, so it is taken on the falling edge
+  // bit is taken on clk's rise, while the latch that drives it is closed. phi1 opens
+  // that latch again no earlier than the non-overlap gap after the rise.
   logic sampled;
 
-  always_ff @(negedge clk or posedge reset_sync) begin
+  always_ff @(posedge clk or posedge reset_sync) begin
     if (reset_sync) sampled <= 1'b0;
     else sampled <= bit_in;
   end

@@ -5,6 +5,7 @@ module sinc3_decimator_reset_tb;
   localparam real HALF_PERIOD = 976.5625;
   localparam real SETTLE = 1.0;
   localparam int RATIO = 256;
+  localparam real LATCH_OPEN = 5.0;
 
   // left unknown until the sequence drives them
   logic clk;
@@ -49,11 +50,11 @@ module sinc3_decimator_reset_tb;
 
   always #HALF_PERIOD if (running) clk = ~clk;
 
-  // bitstream changes just after the rising edge, as the modulator's does
+  // bitstream changes once phi1 opens the latch, the non-overlap gap after clk rises
   always @(posedge clk)
     if (bit_in !== 1'bx) begin
       lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-      bit_in <= lfsr[0];
+      bit_in <= #LATCH_OPEN lfsr[0];
     end
 
   task automatic run_cycles(input int count);

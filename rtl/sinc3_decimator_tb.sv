@@ -9,9 +9,13 @@ module sinc3_decimator_tb;
   localparam int CYCLE_LIMIT = 200000;
   localparam int WORD_LIMIT = CYCLE_LIMIT / RATIO + 1;
 
-  // the word set on rising edge k weighs the bits taken on falling edges k-4 to k-769,
-  // where falling edge k is the one just after rising edge k
+  // the word set on rising edge k, and read on falling edge k just after it, weighs the
+  // bits taken on rising edges k-4 to k-769
   localparam int LATENCY = 4;
+
+  // bit follows the model's decision once phi1 opens the latch, no earlier than the
+  // non-overlap gap after clk rises
+  localparam real LATCH_OPEN = 5.0;
 
   localparam int SETTLE = 4;
   localparam int MEASURE = 32;
@@ -30,7 +34,7 @@ module sinc3_decimator_tb;
   logic clk = 1'b0;
   logic rst = 1'b1;
   real x = 0.0;
-  logic bit_out;
+  logic bit_out, bit_in;
   real u1, u2, vout1, vout2;
   logic signed [25:0] word;
   logic valid;
@@ -49,19 +53,21 @@ module sinc3_decimator_tb;
   sinc3_decimator dut (
       .clk(clk),
       .rst(rst),
-      .bit_in(bit_out),
+      .bit_in(bit_in),
       .word(word),
       .valid(valid)
   );
 
   always #HALF_PERIOD clk = ~clk;
 
-  // bits as the decimator takes them, and every word
+  assign #LATCH_OPEN bit_in = bit_out;
+
+  // sampled bits and every word
   logic samples[CYCLE_LIMIT];
   longint word_values[WORD_LIMIT];
   int word_falls[WORD_LIMIT];
+  int rises = 0;
   int falls = 0;
-  int cycles = 0;
   int words = 0;
   int checked = 0;
   int mismatches = 0;
@@ -100,9 +106,19 @@ module sinc3_decimator_tb;
     end
   endtask
 
-  always @(negedge clk) begin
-    samples[falls] = bit_out;
+  // bits on the rising edge, as the decimator takes them
+  always @(posedge clk) begin
+    samples[rises] = bit_in;
+    rises++;
+    if (rises >= CYCLE_LIMIT) begin
+      $display("timeout after %0d cycles", rises);
+      failures++;
+      finish_report();
+    end
+  end
 
+  // words on the falling edge, half a cycle after they are set
+  always @(negedge clk) begin
     if ($isunknown(valid)) begin
       $display("valid unknown at fall %0d", falls);
       failures++;
@@ -134,16 +150,6 @@ module sinc3_decimator_tb;
     end
 
     falls++;
-  end
-
-  // watchdog
-  always @(posedge clk) begin
-    cycles++;
-    if (cycles >= CYCLE_LIMIT) begin
-      $display("timeout after %0d cycles", cycles);
-      failures++;
-      finish_report();
-    end
   end
 
   task automatic finish_report();
