@@ -12,9 +12,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # ports
+# bit is captured on the rise at which its latch is closed. phi1 opens that latch no
+# earlier than the 5 ns non-overlap gap after clk rises, so bit holds at least that long.
 set outside [at_mean_arrival clk]
+set latch_open 5.0
 set_input_delay {*}$outside -max [expr {0.2 * $period}] [get_ports bit_in]
-set_input_delay {*}$outside -min 0 [get_ports bit_in]
+set_input_delay {*}$outside -min $latch_open [get_ports bit_in]
 set_output_delay {*}$outside -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
