@@ -574,7 +574,7 @@ rtl/sinc3_decimator.sv is a sinc3 decimator by 256 for the bitstream. Its three 
      - asynchronous reset, released on a rising edge of clk through two flip-flops
    * - bit_in
      - input
-     - the modulator's bit, 1 counting +1 and 0 counting -1, taken on clk's falling edge
+     - the modulator's bit, 1 counting +1 and 0 counting -1, taken on clk's rising edge
    * - word[25:0]
      - output
      - signed sinc3 output, xin = 1.25 word / 2^24
@@ -582,7 +582,7 @@ rtl/sinc3_decimator.sv is a sinc3 decimator by 256 for the bitstream. Its three 
      - output
      - high for one clk cycle in 256 when word is new
 
-The word set on rising edge k weighs the bits taken on the falling edges k-4 to k-769. The first three words after reset hold the reset state.
+bit_in is taken on clk's rising edge. The modulator's bit is buffered from the dacdrv latch that selects the references, which is transparent only while phi1 is high, so at clk's rise it is closed and holds the decision that selected the references in the cycle just ended. phi1 opens the latch again no earlier than the 5 ns non-overlap gap after the rise, and flow/constraint.sdc gives bit_in that 5 ns as its least input delay. The word set on rising edge k weighs the bits taken on the rising edges k-4 to k-769. The first three words after reset hold the reset state.
 
 The testbench (rtl/sinc3_decimator_tb.sv) drives the decimator from the model at dc levels of -1 to +1 FS, at +1.44 and -1.44 FS (unbroken runs of 9,214 ones and 9,191 zeros) and with a sine at 0.7 FS. It compares every word with a 766-tap sinc3 computed directly from the bits, and the mean of 32 words with the bitstream mean within 2/96. The reset test (rtl/sinc3_decimator_reset_tb.sv) asserts rst with the clock unknown, between edges, on an edge and as a short pulse, and counts unknown bits of word and valid after every edge and assertion. In the sign-off run both give 0.
 

@@ -483,3 +483,10 @@ Noise band past a rounded sweep end
 -----------------------------------
 
 With fifteen digits in the model bench's ngspice process, the noise spectrum's last frequency came out as 9.999999999999892e8 Hz, and the integration to 1 GHz refused the band (model bench at every corner, the sign-off run of 1cee9ff). integrate_density now allows the band's ends to pass the record's ends by one part in 1e9, and clips them there.
+
+Decimator sampled bit while its latch was open
+----------------------------------------------
+
+The decimator took bit on clk's falling edge, which suited a bit buffered from the comparator's SR latch. bit now comes from the dacdrv latch, which is transparent while phi1 is high. phi1 is derived from clk through the clock generator's inverter, NOR gate and output driver, so it falls a few gate delays after clk and the latch is still open at clk's fall. The input register now takes bit on clk's rising edge, where the latch has been closed through the whole of phi2 and stays closed until phi1 rises, at least the 5 ns non-overlap gap later. The bit taken on rise k is the decision that selected the references in cycle k-1, so every word weighs bits one modulator cycle older than before. flow/constraint.sdc gives bit_in a least input delay of 5 ns against that rise. Both testbenches change bit 5 ns after clk rises, as the latch does at the earliest, and with the falling-edge register put back under the self-checking testbench it reports 205 of 318 words wrong.
+
+On commit 2c59e25 (signoff sim) the decimator bench gives 0 failures and 0 unknown output bits after reset. The flow gives no routing violation, 8.85 ns of setup slack and 0.146 ns of hold slack (removal at the fast corner). bit_in's own paths have 5.05 ns of hold slack at the fast corner and 1,561.6 ns of setup slack at the slow one.
