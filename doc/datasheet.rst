@@ -64,7 +64,7 @@ Ports
      - 2 ns edges through 100 ohm
    * - bit
      - output
-     - CMOS, changes just after clk rises, stable while clk is low
+     - CMOS, the decision that selects the references, changes while phi1 is high and holds from phi1's fall to the next phi1
      - 20 fF
 
 Capacitors
@@ -139,6 +139,10 @@ Clocking
      - Cf1 to vcap - vg, Cf2 to vmid - vg
 
 The clocks keep running during rst.
+
+The comparator decides at the strobe, the SR latch holds the decision, and the dacdrv latch, transparent while phi1 is high, passes it to the reference selects in phi2d and to bit. bit is buffered from that latch, so the bitstream is the decision fed back in every cycle. A decimator must take bit where the latch is closed, and rtl/sinc3_decimator.sv takes it on clk's rising edge.
+
+rst is asynchronous and reaches the latches and the reset switches within about 1 ns. It must stay high for at least 4 cycles, and it must not fall in the 20 ns after clk's rising edge, in which the strobe rises and the comparator resolves. Outside that window it may fall in either half of the clock. The benches release it while clk is low, and a run released while clk was high gave a clean first decision (design notes, Reset released with the strobe high).
 
 Results
 -------

@@ -41,7 +41,7 @@ A capacitor plate that was left floating in the noise bench made ngspice's opera
 Comparator decisions near threshold at the default tolerance
 ------------------------------------------------------------
 
-At ngspice's default reltol the simulated StrongARM latch resolved inputs of about 2.8 mV the wrong way, a false dead zone of the simulation. The comparator bench runs at reltol = 1e-4, where the flip lands where the input steps. The modulator bench first kept the default tolerance; it now runs at reltol = 1e-4 as well (see the note on long time steps below), and its wrong_decisions figure still leaves out cycles within 5 mV of the threshold.
+At ngspice's default reltol the simulated StrongARM latch resolved inputs of about 2.8 mV the wrong way, a false dead zone of the simulation. The comparator bench runs at reltol = 1e-4, where the flip lands where the input steps. The modulator bench first kept the default tolerance. It now runs at reltol = 3e-4 with the damped trapezoid (see the entry on the deck's tolerance below), and its wrong_decisions figure still leaves out cycles within 5 mV of the threshold.
 
 StrongARM outputs loaded by the SR latch's state
 ------------------------------------------------
@@ -66,7 +66,7 @@ The first dacdrv latched D in a latch transparent while phi2d was low, and gated
 Comparator latch flipped on long time steps
 -------------------------------------------
 
-At ngspice's default reltol the latched StrongARM sometimes swapped state in a single 0.8 ns time step in the middle of its evaluation phase, with its clock and supplies steady, and the bit changed 983 ns after the decision (modulator bench at ss_hot, 24 of 200 cycles wrong). The same 8 cycles at reltol = 1e-4, or with a 2 ns maximum step, showed no swap, so it is a numerical effect and not the circuit's. Every deck that holds the comparator runs at reltol = 1e-4, at a cost in CPU time (14.8 minutes for the modulator run at ss_hot, xin = -0.6).
+At ngspice's default reltol the latched StrongARM sometimes swapped state in a single 0.8 ns time step in the middle of its evaluation phase, with its clock and supplies steady, and the bit changed 983 ns after the decision (modulator bench at ss_hot, 24 of 200 cycles wrong). The same 8 cycles at reltol = 1e-4, or with a 2 ns maximum step, showed no swap, so it is a numerical effect and not the circuit's. The comparator, latches and clockgen decks run at reltol = 1e-4. The modulator, steps and startup decks ran at 1e-4 at first (14.8 minutes for the modulator run at ss_hot, xin = -0.6) and now run at 3e-4 with the damped trapezoid (the entry on the deck's tolerance below).
 
 Simulation cost of the modulator run
 ------------------------------------
@@ -474,10 +474,60 @@ The modulator deck runs trapezoidal integration at reltol = 3e-4 with KLU and a 
 
 On commit 92b6d55, 8 of the 200 bits differ between the two tolerances at tt and none at ss_cold, and the weighted means agree. On the one-row drawing they differed by one step of the 200-cycle mean (0.027% FS) at tt. The four runs of each commit ran together on the same machine, so their CPU times compare with each other only. 3e-4 is kept, at two thirds of the CPU of 1e-4. These runs used the undamped trapezoid, which the modulator deck has since left (below).
 
+With the damped trapezoid (xmu = 0.45) that the deck now runs, the same comparison was made at tt and ss_hot with xin = 0.6 on commit 460e79d, each run with signoff sim on a copy of the project that differed only in the deck's reltol. The four runs shared the machine with other simulations, so their CPU times compare with each other only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reltol
+     - mean_error_pct (% FS)
+     - wrong_decisions
+     - select_changes
+     - feedback_mismatches
+     - Time points
+     - cpu_s
+   * - tt
+     - 3e-4
+     - 0.131
+     - 0
+     - 0
+     - 0
+     - 89,136
+     - 385
+   * - tt
+     - 1e-4
+     - 0.131
+     - 0
+     - 0
+     - 0
+     - 134,896
+     - 519
+   * - ss_hot
+     - 3e-4
+     - 0.030
+     - 0
+     - 0
+     - 0
+     - 86,457
+     - 367
+   * - ss_hot
+     - 1e-4
+     - 0.030
+     - 0
+     - 0
+     - 0
+     - 133,941
+     - 516
+
+All 200 bits are equal between the two tolerances at both corners.
+
 Latched StrongARM swapped by the undamped trapezoid
 ---------------------------------------------------
 
 With tg_s at 0.84 um the modulator at ss_hot, xin = 0.6, read a mean error of 2.06% FS with one wrong decision (the sign-off run in .ci/run on a clean clone of commit 1cee9ff, and the same in that of aeb5bdb). In cycle 123 vout2 sat 31.8 mV above vmid, the StrongARM decided for it, and 983 ns later, 7 ns after clk fell and with the strobe still high, its outputs swapped in one 0.85 ns time step that followed steps of 0.7, 1.5 and 2.1 ns. The inputs, the supplies and the preamplifier's 285 mV output did not move, so it is the swap of the entry on long time steps above, an error of the solver in a latched state and not of the circuit, which the new trajectory reached once. The same run without the swap came from each of three changes made alone: a 10 ns step limit (104,347 time points, 275 s), reltol = 2e-4 (106,961 points, 297 s) and the trapezoid damped by xmu = 0.45 (86,943 points, 230 s), all three with a mean error of 0.030% FS and no wrong decision (signoff sim, the three run together on commit 1cee9ff). The modulator, steps and startup decks now run the damped trapezoid.
+
+The swap came after the dacdrv latch had closed on cycle 123's decision at phi1's fall, so the references of cycle 123 were selected by the right decision and the loop never saw the flipped value. Only the output bit, then buffered from the SR latch, was wrong. One bit of triangular weight 78 in 9312 moves the mean by 1.25 x 2 x 78 / 9312 = 2.09% FS, which is the error less the clean run's 0.03% FS, so the case was a wrong output bit and not a wrong decision of the loop. bit is now buffered from the dacdrv latch (dl), and the modulator bench counts feedback_mismatches, the cycles whose bit differs from the selection applied in that cycle's phi2d. On copies of commit 460e79d with the undamped trapezoid at ss_hot, xin = 0.6 (signoff sim), bit taken from the SR latch as before read 2.064% FS, one wrong decision and one feedback mismatch, all in cycle 123. bit taken from dl read 0.030% FS with none of either. The undamped run's bits differ from the damped run's in 12 of the cycles from 174 on, with the same weighted mean.
 
 Noise band past a rounded sweep end
 -----------------------------------
@@ -490,3 +540,8 @@ Decimator sampled bit while its latch was open
 The decimator took bit on clk's falling edge, which suited a bit buffered from the comparator's SR latch. bit now comes from the dacdrv latch, which is transparent while phi1 is high. phi1 is derived from clk through the clock generator's inverter, NOR gate and output driver, so it falls a few gate delays after clk and the latch is still open at clk's fall. The input register now takes bit on clk's rising edge, where the latch has been closed through the whole of phi2 and stays closed until phi1 rises, at least the 5 ns non-overlap gap later. The bit taken on rise k is the decision that selected the references in cycle k-1, so every word weighs bits one modulator cycle older than before. flow/constraint.sdc gives bit_in a least input delay of 5 ns against that rise. Both testbenches change bit 5 ns after clk rises, as the latch does at the earliest, and with the falling-edge register put back under the self-checking testbench it reports 205 of 318 words wrong.
 
 On commit 2c59e25 (signoff sim) the decimator bench gives 0 failures and 0 unknown output bits after reset. The flow gives no routing violation, 8.85 ns of setup slack and 0.146 ns of hold slack (removal at the fast corner). bit_in's own paths have 5.05 ns of hold slack at the fast corner and 1,561.6 ns of setup slack at the slow one.
+
+Reset released with the strobe high
+-----------------------------------
+
+rst reaches the latches and the integrators' reset switches without a clock edge (reset_release, 0.9 ns at ss_cold), so it may fall in either half of the clock. Every bench releases it while clk is low. A copy of commit 460e79d with rst falling 0.25 of a period after clk's rise, with the strobe high and the StrongARM latched on the vout2 that reset had left at vmid, was run at tt with xin = 0.6 (signoff sim). After the release q and dl stayed within 8 mV of 0 V, so the first bit was a clean -1, equal to the selection applied in that cycle's phi2d, and the second strobe decided +1 on 46.8 mV. The run read 0.104% FS, no wrong decision, no select change and no feedback mismatch. A release in the few ns after clk's rise, while the strobe rises and the comparator resolves, would let the SR latch take a decision that is still moving, so the datasheet keeps rst's fall out of the 20 ns after clk's rise (the strobe rises 2.1 ns after clk at ss_cold in the clockgen bench, and the comparator decides within the 4 ns of row comparator_decision).
