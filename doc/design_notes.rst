@@ -339,7 +339,38 @@ An operating point of OTA1 or OTA2 with its input driven 50 mV apart gave an out
 Step of vout1 per unit
 ----------------------
 
-The charge deck's vout1 steps by 13.76 mV per unit of Cr1 Vr at tt on the one-row drawing (model bench in the sign-off run in .ci/run on a clean clone of commit 855fedc), where Cr1 Vr divided by Cf1 from the 100 kHz small-signal values gives 13.13 mV. The 5% comes from the extraction. Magic counts the metal of rp1 that lies over the MIM bottom plates as capacitance to them, while in silicon the top plate, which is rp1 itself, screens them. On the compact drawing that is 47.4 fF to csb and 58.5 fF to crb, 5.5% and 5.4% of Cs and Cr1, and the offset1 bench at tt steps by 13.81 mV on the extraction against 13.16 mV on the schematic (signoff sim, commit aeb5bdb). The ratio of Cs to Cr1 moves by only 0.07%, so the mean is not moved, but the gain1 bench on the extraction reads a charge gain 0.05 to 0.08% above Cs/Cr1 from it. The figures stay as extracted, and the model takes the step from the transient, because vout1's range is what the model's step rows judge.
+The charge deck's vout1 steps by 13.76 mV per unit of Cr1 Vr at tt on the one-row drawing (model bench in the sign-off run in .ci/run on a clean clone of commit 855fedc), where Cr1 Vr divided by Cf1 from the 100 kHz small-signal values gives 13.13 mV. The 5% comes from the extraction. Magic counts the metal of rp1 that lies over the MIM bottom plates as capacitance to them, while in silicon the top plate, which is rp1 itself, screens them. On the compact drawing that is 47.4 fF to csb and 58.5 fF to crb, 5.5% and 5.4% of Cs and Cr1, and the offset1 bench at tt steps by 13.81 mV on the extraction against 13.16 mV on the schematic (signoff sim, commit aeb5bdb). The ratio of Cs to Cr1 moves by only 0.07%, so the mean is not moved, and the gain1 bench takes its reference ratio from the extraction (next entry). The figures stay as extracted, and the model takes the step from the transient, because vout1's range is what the model's step rows judge.
+
+Reference ratio of gain1
+------------------------
+
+The gain1 row judges the first integrator's charge gain against Cs/Cr1 as the simulated netlist holds it. Each capacitor is the sum of its MIM units, whose capacitance an ac run of one unit gives at the corner's models, and of the extracted wiring between its two plates. The bench prints the ratio of the unit counts (0.8) beside it. Against the unit counts the row read +0.064% at tt (signoff sim, commit 4a54b32), nearly all of it the wiring that Magic puts between rp1 and the bottom plates, so a charge gain 0.15% low would have read about -0.09% and passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cs/Cr1 extracted
+     - gain1 (%)
+     - right_plate_on_phi1d (%)
+   * - tt
+     - 0.80055
+     - -0.0053
+     - +0.525
+   * - ss_cold
+     - 0.80049
+     - -0.0088
+     - +0.207
+   * - ss_hot
+     - 0.80049
+     - -0.0057
+     - +0.217
+   * - ff_hot
+     - 0.80063
+     - -0.0034
+     - +0.810
+
+The figures come from the signoff run of commit b9c961c, the fault's from its faults check. The ratio differs between corners because the wiring does not scale with the MIM's corner capacitance. A missing or extra unit moves the extracted ratio with the charge, so it is for LVS to catch and not for this row.
 
 The first integrator's charge error followed the selection pattern
 ------------------------------------------------------------------
@@ -388,7 +419,7 @@ On the first compact drawing the offset1 row missed: the mean plus and minus 3 s
      - -0.849
      - -0.678, -0.623
 
-The shield brought rp1's couplings to 0.073 fF (phi2) against 0.072 fF (phi2b) and 0.094 against 0.109 fF for phi1 and phi1b, and the row rp1_clock_balance holds the summed difference at or below 0.05 fF. The narrower switch takes a sixth off the channel charge that the right-plate switches leave each cycle. The row is met with signoff's seeds by 0.05% FS. With the shield the bound lay between -0.61 and -0.99% FS over five sets of seeds, and with the narrower switch between -0.62 and -0.85% FS over three, because the sigma of 30 samples itself varies by about 13%. The mean, about -0.2% FS, is the right-plate switches' charge and does not depend on the draw. A dc Monte Carlo of OTA1 alone over 120 seeds, run once outside the benches, gave an input offset sigma of 0.42 mV, most of it from the pair, which may not grow. Chopping OTA1 is the remedy that the chopped mode brings.
+The shield brought rp1's couplings to 0.073 fF (phi2) against 0.072 fF (phi2b) and 0.094 against 0.109 fF for phi1 and phi1b, and the row rp1_clock_balance holds the summed difference at or below 0.05 fF. The narrower switch takes a sixth off the channel charge that the right-plate switches leave each cycle, which moved the nominal offset by only 0.02% FS (-0.146 to -0.126% FS), and its own mismatch accounts for about 0.002% FS. The bound's move from -0.993 to -0.849% FS with signoff's seeds therefore came from the draw and not from the switch. Over the sets of seeds tried, the 30-sample bound lay between -0.61 and -0.99% FS, because the sigma of 30 samples itself varies by about 13%, so a verdict on 30 samples is set by the draw. The row is now judged on 100 samples. They gave a mean of -0.156% FS, a sigma of 0.223% FS and a bound of -0.825 to +0.512% FS against plus and minus 0.9% FS (signoff run, commit b9c961c). The 100 runs took 644 s of analysis time in ngspice, at most 10.2 s each. The mean is the right-plate switches' charge and does not depend on the draw. A dc Monte Carlo of OTA1 alone over 120 seeds, run once outside the benches, gave an input offset sigma of 0.42 mV, most of it from the pair, which may not grow. Chopping OTA1 is the remedy that the chopped mode brings.
 
 Loop sign read at 1 Hz
 ----------------------
