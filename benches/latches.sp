@@ -1,7 +1,16 @@
-latch hold testbench: dacdrv latch with phi1 low and the SR latch with the strobe low, inputs moving
+latch hold testbench: dacdrv latch with phi1 low, the comparator with the strobe high and low, inputs moving
 
 .param vmid = {vdd/2}
 .param swing = 0.75
+
+* the upsets of the latched comparator in copsig, from the modulator bench at xin = 0.6 (signoff sim):
+* vout2 moved by up to 56.1 mV (ss_cold) and 50.9 mV (ff_hot) while the strobe was high, and phi1d's
+* rise kicked vmid by up to 345 mV down and 230 mV up (ss_cold) and 359 mV down and 349 mV up (ff_hot),
+* recovering to within 10 mV after at most 25 ns (ss_cold) and 10 ns (ff_hot)
+.param reversal = 0.06
+.param overdrive = 0.01
+.param kick = 0.36
+.param kick_length = 25n
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -11,8 +20,6 @@ vrstb rstb_s 0 pwl(0 0 30n 0 32n {vdd})
 rrstb rstb_s rstb 100
 
 * references and bias through their source impedances
-vmid_src vmid_s 0 {vmid}
-rmid vmid_s vmid 1k
 vrp_src vrp_s 0 {vmid + 0.5}
 rrp vrp_s vrefp 1k
 vrn_src vrn_s 0 {vmid - 0.5}
@@ -44,12 +51,24 @@ cw_selpb selpb 0 80f
 cw_seln seln 0 80f
 cw_selnb selnb 0 80f
 
-* comparator: q low from the first strobe and high from the second, the input stepping between
-* vmid - swing and vmid + swing every 100 ns, past vout2's range in the modulator runs
-vinp inp_s 0 pulse({vmid-swing} {vmid+swing} 100n 2n 2n 98n 200n)
-rinp inp_s inp 100
-vstrobe strobe_s 0 pwl(0 0 50n 0 52n {vdd} 70n {vdd} 72n 0 1150n 0 1152n {vdd} 1170n {vdd} 1172n 0)
+* comparator strobe high for 980 ns from 50 ns and from 1160 ns, as copsig holds it through phi1
+vstrobe strobe_s 0 pwl(0 0 50n 0 52n {vdd} 1030n {vdd} 1032n 0 1160n 0 1162n {vdd} 2140n {vdd} 2142n 0)
 rstrobe strobe_s strobe 100
+
+* q decided high on the first strobe and low on the second, each by the overdrive. 15 ns after each
+* rise, after the decision as phi1d's rise comes after the strobe's in copsig (14 ns at ss_cold), the
+* input reverses by the largest step of vout2 and vmid is kicked against the decision for
+* kick_length. While the strobe is low the input steps between vmid - swing and vmid + swing.
+vinp inp_s 0 pwl(0 {vmid+overdrive} 65n {vmid+overdrive} 67n {vmid+overdrive-reversal}
++ 1045n {vmid+overdrive-reversal} 1047n {vmid+swing} 1085n {vmid+swing} 1087n {vmid-swing}
++ 1125n {vmid-swing} 1127n {vmid-overdrive} 1175n {vmid-overdrive} 1177n {vmid-overdrive+reversal}
++ 2160n {vmid-overdrive+reversal} 2162n {vmid+swing} 2200n {vmid+swing} 2202n {vmid-swing}
++ 2240n {vmid-swing} 2242n {vmid+swing})
+rinp inp_s inp 100
+vmid_src vmid_s 0 pwl(0 {vmid} 65n {vmid} 65.5n {vmid+kick} {65n+kick_length} {vmid+kick}
++ {65.5n+kick_length} {vmid} 1175n {vmid} 1175.5n {vmid-kick} {1175n+kick_length} {vmid-kick}
++ {1175.5n+kick_length} {vmid})
+rmid vmid_s vmid 1k
 
 xcmp vdd vss inp vmid strobe q qb vbn rstb comparator
 
@@ -62,7 +81,8 @@ cw_selpb_q selpb_q 0 80f
 cw_seln_q seln_q 0 80f
 cw_selnb_q selnb_q 0 80f
 
-.save v(phi1) v(strobe) v(xdac.dl) v(xdac.dlb) v(xdac.xlat.a_560_47#) v(xdac.xlat.a_711_307#) v(xcmp.setn) v(xcmp.resn) v(q) v(qb)
+.save v(phi1) v(strobe) v(dl) v(xdac.dlb) v(xdac.xlat.a_560_47#) v(xdac.xlat.a_711_307#)
++ v(xcmp.outa) v(xcmp.outb) v(xcmp.setn) v(xcmp.resn) v(q) v(qb)
 .options klu reltol=1e-4
 .control
 tran 0.1n 2.3u 0 0.5n
@@ -70,7 +90,7 @@ tran 0.1n 2.3u 0 0.5n
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata latches.txt v(phi1) v(strobe) v(xdac.dl) v(xdac.dlb) v(xdac.xlat.a_560_47#) v(xdac.xlat.a_711_307#) v(xcmp.setn) v(xcmp.resn) v(q) v(qb)
+wrdata latches.txt v(phi1) v(strobe) v(dl) v(xdac.dlb) v(xdac.xlat.a_560_47#) v(xdac.xlat.a_711_307#) v(xcmp.outa) v(xcmp.outb) v(xcmp.setn) v(xcmp.resn) v(q) v(qb)
 rusage all
 .endc
 .end
