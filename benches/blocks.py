@@ -213,11 +213,24 @@ COMPARATOR_MISMATCH = """copsig comparator offsets, {count} instances
 .include {netlist}
 
 vsup vdd 0 {vdd}
+iref 0 ibias 5u
+rref ibias 0 10meg
+xbias vdd 0 ibias vbp vbpc vbn vbnc bias
 vmid mid 0 {vmid}
-vstrobe strobe 0 pulse(0 {vdd} {strobe_delay} 0.3n 0.3n 10n 40n)
-vrstb rstb 0 {vdd}
-icmp vdd vbc 5u
-xmbias vbc vbc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* both latches held in reset through the operating point and released well before the strobe, as
+* in copsig. Released from the start, the closed latches gave each operating point to gmin stepping.
+vrstb rstb 0 pwl(0 0 5n 0 7n {vdd})
+
+* strobe with 2 ns edges, through 100 ohm at each comparator. The corners along the edge hold
+* the time step short while the StrongARM regenerates, as in the comparator bench.
+vstrobe strobe 0 pwl({strobe})
+
+* dacdrv's gates held low, because its D pin is an inverter input whatever the latch does
+vphi1 phi1_s 0 0
+rphi1 phi1_s phi1 100
+vphi2d phi2d_s 0 0
+rphi2d phi2d_s phi2d 100
 
 {instances}
 
@@ -236,6 +249,7 @@ vshift_{k} s_{k} o_{k} dc {shift}
 lhold_{k} s_{k} n_{k} 1e12
 """
 
+# q loaded as in copsig, by dacdrv with the output buffer on its latch; qb drives nothing there
 COMPARATOR_INSTANCE = """vdiff_{k} drive_{k} mid dc 0
 rinp_{k} drive_{k} inp_{k} 1k
 cinp_{k} inp_{k} 0 5p
@@ -243,9 +257,14 @@ rinn_{k} mid inn_{k} 1k
 cinn_{k} inn_{k} 0 5p
 rstrobe_{k} strobe clk_{k} 100
 rrstb_{k} rstb rstb_{k} 100
-xcmp_{k} vdd 0 inp_{k} inn_{k} clk_{k} q_{k} qb_{k} vbc rstb_{k} comparator
-cq_{k} q_{k} 0 5f
-cqb_{k} qb_{k} 0 5f
+xcmp_{k} vdd 0 inp_{k} inn_{k} clk_{k} q_{k} qb_{k} vbn rstb_{k} comparator
+xdac_{k} vdd 0 q_{k} phi2d phi1 selp_{k} selpb_{k} seln_{k} selnb_{k} rstb_{k} dl_{k} dacdrv
+xbuf_{k} dl_{k} 0 0 vdd vdd bit_{k} sky130_fd_sc_hd__buf_2
+cbit_{k} bit_{k} 0 20f
+cw_selp_{k} selp_{k} 0 80f
+cw_selpb_{k} selpb_{k} 0 80f
+cw_seln_{k} seln_{k} 0 80f
+cw_selnb_{k} selnb_{k} 0 80f
 """
 
 # comparator offsets by successive approximation over +-16 mV, one strobe a step from a fresh operating point
@@ -332,6 +351,13 @@ def ota_mismatch_deck(header, netlist, vdd, count=INSTANCES):
                                instances=instances, prints=prints)
 
 
+def strobe_edge(vdd):
+    """Piecewise-linear strobe rising over 2 ns from STROBE_DELAY, a corner every 0.5 ns."""
+    points = [(0.0, 0.0), (STROBE_DELAY, 0.0)]
+    points += [(STROBE_DELAY + 0.5e-9 * step, vdd * step / 4) for step in range(1, 5)]
+    return " ".join(f"{time:.4e} {level:g}" for time, level in points)
+
+
 def comparator_mismatch_deck(header, netlist, vdd, count=INSTANCES):
     instances = "".join(COMPARATOR_INSTANCE.format(k=k) for k in range(count))
     lines = []
@@ -352,7 +378,7 @@ def comparator_mismatch_deck(header, netlist, vdd, count=INSTANCES):
     for k in range(count):
         lines.append(f'echo "comparator_offset {k} $low_{k} $high_{k}"')
     return COMPARATOR_MISMATCH.format(header=header, netlist=netlist, vdd=vdd, vmid=vdd / 2,
-                                      count=count, strobe_delay=STROBE_DELAY, instances=instances,
+                                      count=count, strobe=strobe_edge(vdd), instances=instances,
                                       search="\n".join(lines))
 
 

@@ -77,3 +77,18 @@ def test_charge_deck_for_the_core_alone():
     strip = {"xbias", "xsg_", "xsrp_", "xnext", "+ phi1", ".include", "* Cin2"}
     assert [line for line in cells.splitlines() if not any(line.startswith(s) for s in strip)] == \
         [line for line in core.splitlines() if not any(line.startswith(s) for s in strip)]
+
+
+def test_comparator_deck_neighbours():
+    deck = blocks.comparator_mismatch_deck("h.spice", "n.spice", 1.8, count=3)
+    assert "vbp vbpc vbn vbnc bias\n" in deck and "sky130_fd_pr__nfet" not in deck
+    for k in range(3):
+        assert f"xdac_{k} vdd 0 q_{k} phi2d phi1 " in deck
+        assert f"xbuf_{k} dl_{k} 0 0 vdd vdd bit_{k} sky130_fd_sc_hd__buf_2" in deck
+        assert f"cq_{k}" not in deck and f"cqb_{k}" not in deck
+    strobe = next(line for line in deck.splitlines() if line.startswith("vstrobe"))
+    values = [float(value) for value in strobe[strobe.index("(") + 1:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rise = times[(levels > 0) & (levels < 1.8)]
+    assert times[levels == 1.8][0] - times[levels == 0][-1] == pytest.approx(2e-9)
+    assert rise.size == 3 and np.all(np.diff(levels) >= 0)
