@@ -483,3 +483,65 @@ Noise band past a rounded sweep end
 -----------------------------------
 
 With fifteen digits in the model bench's ngspice process, the noise spectrum's last frequency came out as 9.999999999999892e8 Hz, and the integration to 1 GHz refused the band (model bench at every corner, the sign-off run of 1cee9ff). integrate_density now allows the band's ends to pass the record's ends by one part in 1e9, and clips them there.
+
+Hold of the latched StrongARM through phi1
+------------------------------------------
+
+The latches bench held the comparator's SR latch only while the strobe was low, when the precharge devices hold outa and outb at vdd, so set and reset stayed inactive whatever the StrongARM did. With the StrongARM's cross-coupled PMOS pair (M9, M10) removed, sr_hold_mv still read 0.061 mV at tt in the design review. In copsig the strobe is high for all of phi1, and inside that phase phi1d's rise kicks vmid and vout2 moves. The modulator bench at xin = 0.6 (signoff sim at ss_cold and ff_hot, with phi1d saved in a copy of the deck) gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Strobe high (ns)
+     - Largest vout2 move, strobe high (mV)
+     - vmid kick at phi1d's rise, down and up (mV)
+     - Kick beyond 10 mV (ns)
+   * - ss_cold
+     - 991
+     - 56.1
+     - 345, 230
+     - 25
+   * - ff_hot
+     - 984
+     - 50.9
+     - 359, 349
+     - 10
+
+The bench now also holds the comparator with the strobe high for 980 ns, once in each decided state. It decides on a 10 mV input, and 15 ns after the strobe rises the input reverses by 60 mV while vmid, through its 1 kohm, is kicked by 0.36 V for 25 ns against the decision. The kick has 0.5 ns edges in both directions, because copsig kicks vmid either way. sr_hold_mv now covers outa, outb, setn, resn, q and qb through both strobe-high phases and both strobe-low windows, each node judged from the rail that it holds when the window opens.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - outa, outb (mV)
+     - setn, resn (mV)
+     - q, qb (mV)
+     - sr_hold_mv
+     - sr_hold_mv without M9 and M10
+   * - tt
+     - 7.79
+     - 0.078
+     - 0.397
+     - 7.79
+     - 434.4
+   * - ss_cold
+     - 27.58
+     - 0.168
+     - 0.665
+     - 27.58
+     - 430.4
+   * - ss_hot
+     - 13.52
+     - 0.040
+     - 0.189
+     - 13.52
+     - 413.9
+   * - ff_hot
+     - 2.86
+     - 0.197
+     - 1.019
+     - 2.86
+     - 44.6
+
+These are from the latches bench by signoff sim at commit 32f2d91, and on a copy with the planted fault strongarm_no_pmos_pair applied. Every largest move of the intact cell falls in a strobe-high phase. The 27.58 mV at ss_cold is outa, held low, at the kick's trailing edge, and a copy of the deck at reltol = 1e-5 with a 0.05 ns maximum step gave 27.72 mV there. Without the pair the output left high has no pull-up and sags to about 1.37 V at tt. At ff_hot leakage holds it within 45 mV of vdd, so the row misses at tt, ss_cold and ss_hot, which is enough to catch the fault.
