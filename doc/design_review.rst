@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who were given only the specification and the plan. They worked concrete cases through it by hand and with the ideal difference-equation loop. A second reading of the plan added two more cases. The first landing was then read again from its netlists, benches and a whole sign-off run, and the plan's later sections (drawn core, model, decimator and simulation cost) by reading and arithmetic, which added the cases from OTA2's phi1 load switch onward. The signed-off design with the drawn core, the model and the decimator was then read from its netlists, layout, benches and a whole sign-off run, the plan's section on the work beyond the specification by reading and arithmetic, and the modulator deck was run again at other tolerances, which added the cases from the model's faults onward. The table keeps each fault that held, its severity, the fix that the design now carries, and the bench or test that covers it. Where that bench does not exist yet the entry says so.
+The plan was reviewed before any circuit was drawn, by reviewers who were given only the specification and the plan. They worked concrete cases through it by hand and with the ideal difference-equation loop. A second reading of the plan added two more cases. The first landing was then read again from its netlists, benches and a whole sign-off run, and the plan's later sections (drawn core, model, decimator and simulation cost) by reading and arithmetic, which added the cases from OTA2's phi1 load switch onward. The signed-off design with the drawn core, the model and the decimator was then read from its netlists, layout, benches and a whole sign-off run, the plan's section on the work beyond the specification by reading and arithmetic, and the modulator deck was run again at other tolerances, which added the cases from the model's faults onward. The compact first integrator was then read from its netlists, layout script, merged extraction, benches and design notes, with a whole sign-off run beside that of an earlier commit and runs on copies at inputs and draws that no bench uses, which added the cases from the SR-latch hold onward. The table keeps each fault that held, its severity, the fix that the design now carries, and the bench or test that covers it. Where that bench does not exist yet the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,23 @@ The plan was reviewed before any circuit was drawn, by reviewers who were given 
      - serious for CI
      - The budget is relative, at most 1.2 times the bench CPU of commit 235d39d measured on the same machine at the same load. The transient decks use KLU, the comparator's offset is found by successive approximation, and the clockgen deck runs at reltol 1e-4 with a 2 ns step limit.
      - .ci/run's CPU table, and the README's comparison with 235d39d's benches run beside it.
+   * - The SR-latch hold row could not fail. The latches bench measured the SR latch only while the strobe was low, when the precharge devices hold both StrongARM outputs at vdd, and with the StrongARM's cross-coupled PMOS pair removed sr_hold still read 0.061 mV at tt. In the modulator the StrongARM holds its decision for about 970 ns with the strobe high, while vout2 moves and phi1d's rise kicks vmid.
+     - serious
+     - The latches bench also holds the comparator with the strobe high for 980 ns in each decided state, with the input reversing by 60 mV and vmid kicked by 0.36 V for 25 ns through its 1 kohm, the largest vout2 move and vmid kick read from modulator runs at ss_cold and ff_hot. sr_hold covers outa, outb, setn, resn, q and qb. The intact StrongARM moves by at most 27.6 mV (ss_cold), so its hold needs no pulsed strobe.
+     - The row sr_hold (latches bench, every corner) and the planted fault strongarm_no_pmos_pair, which removes the pair and fails the row at tt, ss_cold and ss_hot.
+   * - The output bit was buffered from the SR latch while the references were selected from the dacdrv latch. At ss_hot, xin = 0.6 (undamped trapezoid) the SR latch flipped after the dacdrv latch had closed, so the output alone was wrong in cycle 123 (2.06% FS), and no bench compared the bit with the selection applied.
+     - serious
+     - bit is buffered from the dacdrv latch, so the bitstream and the feedback are one value. The decimator takes bit on clk's rising edge, where that latch is closed, and its testbenches, its constraints and the design notes follow. The modulator bench prints feedback_mismatches. On a copy with the undamped trapezoid at ss_hot, xin = 0.6, bit from the SR latch gave 2.064% FS and one mismatch in cycle 123, and bit from the dacdrv latch 0.030% FS and none.
+     - The row feedback_mismatches (modulator bench, every corner and input), the decimator and flow benches, and the design notes' entry on the latched StrongARM swapped by the undamped trapezoid.
+   * - The offset1 verdict was set by the draw. Ten other 30-sample draws at tt gave 3-sigma bounds from -0.640 to -0.926% FS, two of them past -0.9, and the design notes credited a narrower switch with a move that came from the draw.
+     - serious
+     - offset1 is judged on 100 samples at tt, and the design notes' attribution is corrected.
+     - The row offset1 of signoff/integrator1.toml (100 samples).
+   * - The gain1 window was shifted by an extraction artefact. Magic counts rp1's metal over the MIM bottom plates (47.4 fF to Cs, 58.5 fF to Cr1), which raises the extracted Cs/Cr1 by about 0.066%, so a real slip of -0.15% would have passed.
+     - moderate
+     - gain1 reads Cs/Cr1 from the extraction that it simulates and judges the charge gain against it, with the unit-count ratio printed beside it. A missing or extra unit is left to LVS.
+     - The row gain1 of signoff/integrator1.toml at every corner, and the planted fault right_plate_on_phi1d, which it still catches at every corner.
+   * - Lesser points. The datasheet held a placeholder and old figures and said that the sink stacks share their centroid. The design notes said that every deck holding the comparator runs at reltol 1e-4, and the tolerance record used the undamped trapezoid. rst had no stated timing. The model's comparator-mismatch deck had ideal strobe edges, 5 fF loads and a bench-diode bias.
+     - minor
+     - The datasheet's results are generated from the sign-off run that it names, and it gives the sink stacks' centroids as 1.09 um apart. The design notes give each deck's tolerance and repeat the tolerance record with the damped trapezoid. The datasheet states rst's timing, and a run released with the strobe high gave a clean first decision. The model's comparator-mismatch deck drives its strobe through 100 ohm with 2 ns edges, takes its bias from the bias cell and loads q with dacdrv and the output buffer as in copsig.
+     - tools/datasheet_tables.py and the datasheet's run name, the design notes' tolerance table (tt and ss_hot at 3e-4 and 1e-4, all 200 bits equal) and the entry on a reset released with the strobe high, and the model bench.
