@@ -11,14 +11,13 @@ The integrators carry the MOS-capacitor technique of Chapter IV, Structural Desi
               |        |                           |              |
             [Cs]     [Cr1]    +--[Cf1 MOS]--+    [Cin2 MOS]     [Cr2]    +--[Cf2]--+
               |        |      |             |      |              |      |         |
-              +---rp1--+-sum1-+--(-) OTA1 --+-vout1+--- cin2_ch --+-sum2-+-(-) OTA2+-- vout2 --[comparator]-- d -->[buf]--> bit
-                                  (+)                                       (+)    |     vs vmid    |
-                                   vg                                        vg  [Cl2 on phi1]     |
-                                                                                           [dacdrv latch]
+              +---rp1--+-sum1-+--(-) OTA1 --+-vout1+--- cin2_ch --+-sum2-+-(-) OTA2+-- vout2 --[comparator]-- d --[dacdrv latch]-- dl -->[buf]--> bit
+                                  (+)                                       (+)    |     vs vmid            |
+                                   vg                                        vg  [Cl2 on phi1]     selp, seln to Cr1, Cr2
    clk, rst --> [clockgen] --> phi1, phi1d, phi2, phi2d, strobe          ibias --> [bias] --> OTA1, OTA2, comparator
 ```
 
-Every capacitor samples on phi1 and gives its charge on phi2 through a parasitic-insensitive summing node. The comparator decides on phi2's falling edge, an SR latch holds the decision, and a latch in dacdrv that is transparent during phi1 only, inside phi2d's low time, passes it to the reference switches, so the reference selection never changes while phi2d connects them.
+Every capacitor samples on phi1 and gives its charge on phi2 through a parasitic-insensitive summing node. The comparator decides on phi2's falling edge, an SR latch holds the decision, and a latch in dacdrv that is transparent during phi1 only, inside phi2d's low time, passes it to the reference switches, so the reference selection never changes while phi2d connects them. The output bit is buffered from that latch, so the bitstream is the decision fed back, and a decimator takes it on clk's rising edge, where the latch is closed.
 
 ## Model and decimator
 
@@ -101,12 +100,12 @@ The project needs these on the machine. `.ci/run` installs the Python packages a
 |---|---|
 | cells/ | leaf cells as xschem schematics, and integrator1, integrator2 and copsig as SPICE |
 | layout/ | the Magic script that draws integrator1 |
-| benches/ | ngspice decks, their post scripts, and the command benches (model, modulator, noise, decimator) |
+| benches/ | ngspice decks, their post scripts, and the command benches (model, modulator, noise, decimator, gain1, wiring) |
 | model/ | the real-number SystemVerilog model of the loop and its file-driven testbench |
 | rtl/ | the sinc3 decimator and its two testbenches |
 | flow/ | the decimator's OpenROAD flow script, configuration and constraints |
-| python/copsig/ | waveform reading, bitstream mean, noise and spectrum measurements, the ideal loop and unit counts |
+| python/copsig/ | waveform reading, bitstream mean, noise and spectrum measurements, the ideal loop, unit counts and switch phases from the netlists, and the drawn core's wiring figures |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tools/ | the merged-finger extraction, the crossings runner, the datasheet and layout plots, and the bench CPU table |
 | doc/ | datasheet, design review, design notes and the range crossings |
