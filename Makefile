@@ -64,3 +64,11 @@ doc/integrator1_layout.png: build/integrator1.gds tools/plot_layout.py
 
 flow:
 	bash flow/decimator.sh
+
+.PHONY: datasheet-tables
+
+RUNS ?= build/signoff/copsig build/signoff/integrator1
+
+datasheet-tables:
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet-tables RUN="the sign-off run of commit ..."'; exit 1; }
+	$(PYTHON) tools/datasheet_tables.py $(RUNS) --run "$(RUN)"
