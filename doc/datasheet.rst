@@ -147,321 +147,55 @@ rst is asynchronous and reaches the latches and the reset switches within about 
 Results
 -------
 
-Every figure below is from the sign-off run in .ci/run on a clean clone of commit 855fedc, 2026-12-23 (`signoff run` on signoff/copsig.toml and on signoff/integrator1.toml, both SIGNOFF PASS). integrator1 is simulated from its layout, extracted for capacitance with parallel fingers merged (tools/merge_fingers.py), and every other cell from its schematic. The model's figures come from the real-number model with parameters that the same bench simulated at its corner, and the decimator's from Icarus and the OpenROAD flow.
+.. include:: results.rst
+   :start-after: .. begin run
+   :end-before: .. end run
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 18 18 16
+integrator1 is simulated from its layout, extracted for capacitance with parallel fingers merged (tools/merge_fingers.py), and every other cell from its schematic. The model's figures come from the real-number model with parameters that the same bench simulated at its corner, and the decimator's from Icarus and the OpenROAD flow. The tables are written from the run's folders by tools/datasheet_tables.py (`make datasheet-tables RUN="..."` after the run). Each row gives its worst figure over the corners and inputs, where that figure occurred, and the netlist that the bench simulated, because signoff itself reads every row of a configuration of kind models as met on the schematic.
 
-   * - Row of the specification
-     - Limit
-     - Worst
-     - Where
-     - Source
-   * - Weighted-mean error, typical corner
-     - 3% FS
-     - 0.32% FS
-     - tt, xin = 0.6
-     - transistors, integrator1 extracted
-   * - Weighted-mean error, every corner
-     - 3% FS
-     - 0.32% FS
-     - tt, xin = 0.6
-     - transistors, integrator1 extracted
-   * - OTA1 dc loop gain in feedback
-     - 60 dB
-     - 64.5 dB
-     - ss_hot
-     - integrator1 extracted
-   * - OTA2 dc loop gain in feedback
-     - 60 dB
-     - 64.1 dB
-     - ff_hot
-     - schematic
-   * - OTA1 phase margin
-     - 60 deg
-     - 63.9 deg
-     - ff_hot
-     - integrator1 extracted
-   * - OTA2 phase margin
-     - 60 deg
-     - 66.2 deg
-     - ff_hot
-     - schematic
-   * - OTA1 unity-gain frequency
-     - 5 MHz
-     - 5.34 MHz
-     - ss_hot
-     - integrator1 extracted
-   * - OTA2 unity-gain frequency
-     - 5 MHz
-     - 5.75 MHz
-     - ff_hot
-     - schematic
-   * - Comparator offset sigma, 30 mismatch samples
-     - 15 mV
-     - 3.29 mV
-     - tt
-     - schematic
-   * - In-band noise, 10 Hz to 1 kHz
-     - 20 uV rms
-     - 13.5 uV rms
-     - ff_hot
-     - estimate, integrator1 extracted
-   * - In-band noise, stretch
-     - 12 uV rms
-     - 13.5 uV rms, missed
-     - ff_hot
-     - estimate, integrator1 extracted
-   * - Peak SNDR in 1 kHz
-     - 74 dB
-     - 88.5 dB
-     - ff_hot, -1 dBFS
-     - model
-   * - Peak SNDR, stretch
-     - 80 dB
-     - 88.5 dB
-     - ff_hot, -1 dBFS
-     - model
-   * - Power at typical
-     - 320 uW
-     - 314.3 uW
-     - tt, xin = 0.6
-     - transistors, integrator1 extracted
-   * - Start-up after a 20 us supply ramp
-     - 8 cycles
-     - 0 cycles
-     - every corner
-     - transistors, integrator1 extracted
-   * - Model against transistors on the weighted mean
-     - 1% FS
-     - 0.107% FS
-     - ff_hot, xin = 0 and 0.6
-     - model and transistors
-   * - Decimator bench failures
-     - 0
-     - 0
-     - one run
-     - Icarus
-   * - Unknown decimator output bits after reset
-     - 0
-     - 0
-     - one run
-     - Icarus
-   * - Decimator routing violations
-     - 0
-     - 0
-     - one run
-     - OpenROAD flow
-   * - Decimator setup slack, slow and fast, 5% derate
-     - 0 ns
-     - 8.87 ns
-     - slow
-     - OpenROAD flow
-   * - Decimator hold slack, slow and fast, 5% derate
-     - 0 ns
-     - 0.137 ns
-     - fast
-     - OpenROAD flow
-   * - OTA1 dc loop gain, drawn core alone
-     - 60 dB
-     - 64.5 dB
-     - ss_hot
-     - extracted
+.. include:: results.rst
+   :start-after: .. begin specification
+   :end-before: .. end specification
 
 The project's own rows, in the same run:
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 14 18 14 14
+.. include:: results.rst
+   :start-after: .. begin project
+   :end-before: .. end project
 
-   * - Row
-     - Limit
-     - Worst
-     - Where
-     - Source
-   * - First integrator offset at x = 0, mean plus and minus 3 sigma of 30 samples
-     - 0.9% FS
-     - -0.82 to +0.31% FS
-     - tt
-     - extracted, alone
-   * - Wrong comparator decisions
-     - 0
-     - 0
-     - every run
-     - transistors
-   * - Late reference-select edges
-     - 0
-     - 0
-     - every run
-     - transistors
-   * - vout1 over cycles 9 to 200
-     - 0.95 to 1.3 V
-     - 1.055 to 1.199 V
-     - ss_cold
-     - transistors
-   * - vout1 through full-scale reversals
-     - 0.95 to 1.3 V
-     - 1.015 to 1.295 V
-     - ss_cold
-     - transistors
-   * - vout1 of the model through steps between dc levels
-     - 0.95 to 1.3 V
-     - 0.974 to 1.254 V
-     - ss_hot
-     - model
-   * - OTA1 tail saturation margin
-     - 50 mV
-     - 353 mV
-     - ss_cold
-     - integrator1 extracted
-   * - OTA1 mirror and sink saturation margin
-     - 50 mV
-     - 56 mV
-     - ss_cold
-     - integrator1 extracted
-   * - OTA2 dc loop gain at ff, 85 C, 1.62 V
-     - 60 dB
-     - 63.5 dB
-     - ff_hot at 1.62 V
-     - schematic
-   * - Non-overlap gap
-     - 5 ns
-     - 8.2 ns
-     - ff_hot
-     - schematic
-   * - Delay of the delayed phases
-     - 3 ns
-     - 5.4 ns
-     - ff_hot
-     - schematic
-   * - Strobe ahead of phi1d
-     - 5 ns
-     - 7.7 ns
-     - ff_hot
-     - schematic
-   * - phi1 pulses in the first four cycles after rst
-     - 4
-     - 4
-     - every corner
-     - schematic
-   * - rst falling to the reset switches opening
-     - 20 ns
-     - 1.9 ns
-     - ss_hot
-     - schematic
-   * - Comparator load noise
-     - 0.1 mV rms
-     - 0.56 mV rms
-     - ss_cold
-     - schematic
-   * - Comparator decision for 5 mV
-     - 4 ns
-     - 0.50 ns
-     - ss_cold
-     - schematic
+Each modulator run gives the weighted-mean error of the bitstream over 200 cycles after reset, with cycles 9 to 200 weighted, together with the power, the range of vout1 over the same cycles and the loop's own checks:
 
-Weighted-mean error of the bitstream (% FS, modulator bench, 200 cycles after reset, cycles 9 to 200 weighted):
+.. include:: results.rst
+   :start-after: .. begin modulator
+   :end-before: .. end modulator
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - xin = -0.6
-     - xin = 0
-     - xin = 0.6
-     - Power (uW)
-   * - tt
-     - 0.27
-     - 0.27
-     - 0.32
-     - 314.3
-   * - ss_cold
-     - 0.27
-     - 0.24
-     - 0.27
-     - 292.4
-   * - ss_hot
-     - 0.03
-     - 0.03
-     - 0.02
-     - 283.0
-   * - ff_hot
-     - 0.03
-     - 0.05
-     - 0.08
-     - 337.1
-
-The specification's limit is 3% FS at every corner and 320 uW at tt. Power is vdd times the mean supply current over the measured cycles plus the ibias current.
+Power is vdd times the mean supply current over the measured cycles plus the ibias current. A wrong decision is a cycle whose bit disagrees with vout2 - vmid at the comparator 1 ns before the strobe, and a feedback mismatch is a cycle whose output bit differs from the reference selection of its phi2d.
 
 In-band input-referred noise from 10 Hz to 1 kHz (uV rms, noise bench). This is an estimate, because ngspice has no periodic noise analysis: OTA1's in-band noise from .noise times (Cs + Cr1)/Cs, OTA1's wideband noise on the summing node integrated to 1 GHz and folded into the band, kT/C of Cs and Cr1 in both phases, and the second integrator's kT/C shaped by the first. The comparator's noise is not included.
 
-.. list-table::
-   :header-rows: 1
+.. include:: results.rst
+   :start-after: .. begin noise
+   :end-before: .. end noise
 
-   * - Corner
-     - OTA1 in band
-     - OTA1 folded
-     - Cs kT/C
-     - Cr1 kT/C
-     - Second integrator
-     - Total
-   * - tt
-     - 5.52
-     - 5.41
-     - 6.09
-     - 6.81
-     - 0.97
-     - 12.00
-   * - ss_cold
-     - 5.26
-     - 4.76
-     - 5.02
-     - 5.61
-     - 0.75
-     - 10.37
-   * - ss_hot
-     - 5.71
-     - 5.90
-     - 6.22
-     - 6.95
-     - 0.93
-     - 12.46
-   * - ff_hot
-     - 5.58
-     - 5.96
-     - 7.14
-     - 7.99
-     - 1.22
-     - 13.53
-
-The limit is 20 uV rms. The stretch goal of 12 uV rms is missed at tt (by 1 nV), ss_hot and ff_hot, mostly because of kT/C of the 0.11 pF MIM units that the reversal window asks for.
+Much of the total is kT/C of Cs and Cr1, whose 0.11 pF MIM unit is set by the reversal window.
 
 .. image:: noise_tt.png
 
-Stability in each integrator's own feedback network, the worst over phi1 and phi2 and over output levels (stability1 over vout1 from 0.95 to 1.30 V, stability2 over vmid plus and minus 0.15 V, both in 25 mV steps):
+Stability in each integrator's own feedback network, the least over phi1 and phi2 and over output levels at each corner (stability1 over vout1 from 0.95 to 1.30 V, stability2 over vmid plus and minus 0.15 V, both in 25 mV steps):
 
-.. list-table::
-   :header-rows: 1
+.. include:: results.rst
+   :start-after: .. begin stability
+   :end-before: .. end stability
 
-   * - OTA
-     - Loop gain (dB)
-     - Phase margin (deg)
-     - Unity gain (MHz)
-   * - OTA1, integrator1 extracted
-     - 64.5 (ss_hot)
-     - 63.9 (ff_hot)
-     - 5.34 (ss_hot)
-   * - OTA2, schematic
-     - 64.1 (ff_hot), 63.5 at ff, 85 C, 1.62 V
-     - 66.2 (ff_hot)
-     - 5.75 (ff_hot)
+OTA1's saturation margins, for the tail and for the top mirror with the folding-node sinks, are taken over the same output window. On the drawn core alone (signoff/integrator1.toml) OTA1's loop gain and the first integrator's input-referred offset at x = 0 are judged with the core's own kit-device bias, the offset at the mean plus and minus 3 sigma of its mismatch samples. The startup bench ramps the supply over 20 us with rst high and counts the cycles until the modulator settles, and the steps bench takes vout1 through full-scale reversals. The clock generator, the comparator and the two latches give these figures at each corner (schematic):
 
-OTA1's least saturation margins are 353 mV for the tail and 56 mV for the top mirror and sinks (ss_cold). On the drawn core alone (signoff/integrator1.toml) OTA1's loop gain is at least 64.5 dB, and the first integrator's input-referred offset at x = 0 over 30 mismatch samples at tt lies within -0.82 to +0.31% FS at the mean plus and minus 3 sigma. The comparator's offset sigma over 30 mismatch samples at tt is 3.29 mV (limit 15 mV), and it decides a 5 mV input within 0.50 ns at ss_cold. After a 20 us supply ramp with rst high the modulator settles in 0 cycles at every corner (startup bench), and through full-scale reversals vout1 stays within 1.015 to 1.295 V (steps bench, ss_cold), 5 mV inside the window. The clock generator's non-overlap gap is at least 8.2 ns, its delayed phases fall at least 5.4 ns late, and the strobe leads phi1d's rise by at least 7.7 ns (ff_hot).
+.. include:: results.rst
+   :start-after: .. begin blocks
+   :end-before: .. end blocks
 
 .. image:: modulator_tt.png
 
-The figures are drawn by tools/plot_datasheet.py from the same run. The range crossings, run once outside CI, are in crossings.rst.
+The plots are drawn by tools/plot_datasheet.py from a run's bench outputs, and each names that run in its caption. The range crossings, run once outside CI, are in crossings.rst.
 
 Model
 -----
@@ -588,21 +322,25 @@ rtl/sinc3_decimator.sv is a sinc3 decimator by 256 for the bitstream. Its three 
 
 bit_in is taken on clk's rising edge. The modulator's bit is buffered from the dacdrv latch that selects the references, which is transparent only while phi1 is high, so at clk's rise it is closed and holds the decision that selected the references in the cycle just ended. phi1 opens the latch again no earlier than the 5 ns non-overlap gap after the rise, and flow/constraint.sdc gives bit_in that 5 ns as its least input delay. The word set on rising edge k weighs the bits taken on the rising edges k-4 to k-769. The first three words after reset hold the reset state.
 
-The testbench (rtl/sinc3_decimator_tb.sv) drives the decimator from the model at dc levels of -1 to +1 FS, at +1.44 and -1.44 FS (unbroken runs of 9,214 ones and 9,191 zeros) and with a sine at 0.7 FS. It compares every word with a 766-tap sinc3 computed directly from the bits, and the mean of 32 words with the bitstream mean within 2/96. The reset test (rtl/sinc3_decimator_reset_tb.sv) asserts rst with the clock unknown, between edges, on an edge and as a short pulse, and counts unknown bits of word and valid after every edge and assertion. In the sign-off run both give 0.
+The testbench (rtl/sinc3_decimator_tb.sv) drives the decimator from the model at dc levels of -1 to +1 FS, at +1.44 and -1.44 FS (unbroken runs of 9,214 ones and 9,191 zeros) and with a sine at 0.7 FS. It compares every word with a 766-tap sinc3 computed directly from the bits, and the mean of 32 words with the bitstream mean within 2/96. The reset test (rtl/sinc3_decimator_reset_tb.sv) asserts rst with the clock unknown, between edges, on an edge and as a short pulse, and counts unknown bits of word and valid after every edge and assertion.
 
-flow/decimator.sh takes the RTL through the stock OpenROAD flow for sky130hd (Yosys with slang, NUM_CORES = 1) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5% derate on cells and nets, and 0.2 ns and 0.05 ns of setup and hold uncertainty. rst is constrained as an asynchronous input with a 10 ns bound. The routed block has 194 flip-flops on a 184.5 um square die at about 45% utilisation, no routing violation, 8.87 ns of setup slack (the rst bound, register paths have hundreds of ns) and 0.137 ns of hold slack (removal at the fast corner). Timing is read from the routed design with its extracted parasitics, one corner at a time.
+flow/decimator.sh takes the RTL through the stock OpenROAD flow for sky130hd (Yosys with slang, NUM_CORES = 1) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5% derate on cells and nets, and 0.2 ns and 0.05 ns of setup and hold uncertainty. rst is constrained as an asynchronous input with a 10 ns bound. Timing is read from the routed design with its extracted parasitics, one corner at a time. The least setup slack is on rst's bound, because register paths have hundreds of ns, and the least hold slack is a removal check at the fast corner. Both testbenches and the flow give these figures in the sign-off run:
+
+.. include:: results.rst
+   :start-after: .. begin decimator
+   :end-before: .. end decimator
 
 Planted faults
 --------------
 
-Each is a patch in tests/faults/, applied by signoff to a copy of the project, and each was caught in the sign-off run, with the figures given.
+Each is a patch in tests/faults/, applied by signoff to a copy of the project, and is aimed at one row or check.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Slip
-     - Caught by
+     - Aimed at
    * - strobe_on_phi1
      - the comparator strobe taken from phi1 instead of phi2
      - row strobe_lead at every corner
@@ -617,10 +355,16 @@ Each is a patch in tests/faults/, applied by signoff to a copy of the project, a
      - row gain1 of the drawn core at every corner
    * - ota2_short_cascodes
      - OTA2's NMOS cascodes at L = 0.5 um instead of 3 um, which lowers OTA2's gain and so the model's l2
-     - row loop_gain_ota2_low_supply (57.2 dB at ff, 85 C, 1.62 V in a trial run of stability2 on the patched netlists; in the sign-off run of 855fedc it was aimed at loop_gain_ota2, 58.0 dB at ff_hot)
+     - row loop_gain_ota2_low_supply
    * - differentiator_short
      - the decimator's differentiators one bit short, so +2^24 wraps to -2^24
-     - row decimator_bench (67 failures)
+     - row decimator_bench
+
+The faults check of the sign-off run gives, for each fault, the check that caught it and the figure that this check read:
+
+.. include:: results.rst
+   :start-after: .. begin faults
+   :end-before: .. end faults
 
 Layout
 ------
@@ -631,7 +375,11 @@ The kit's fill-blocking layer covers mos_array1, the sum1 spine, the pair, the r
 
 The extraction is capacitance only, with parallel fingers merged by tools/merge_fingers.py. It counts the metal of rp1 that lies over the MIM bottom plates as capacitance to them, which the top plate screens in silicon, so Cs and Cr1 read about 5% high on the extraction and the first output steps by 13.81 mV per unit at tt against 13.16 mV on the schematic (offset1 bench). The ratio of Cs to Cr1 moves by 0.07%.
 
-WIRINGTABLE
+The extraction's wiring, in the same run:
+
+.. include:: results.rst
+   :start-after: .. begin wiring
+   :end-before: .. end wiring
 
 .. image:: integrator1_layout.png
 
