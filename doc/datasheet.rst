@@ -369,7 +369,7 @@ The faults check of the sign-off run gives, for each fault, the check that caugh
 Layout
 ------
 
-integrator1 is drawn by layout/integrator1.tcl (`make layout`) from the kit's own devices and straight wires, as one block of 289 by 169 um (48,774 um2). OTA1 takes the upper left: the input pair in two rows, A B B A over B A A B, in one diffusion with shorted dummy fingers at the row ends, the tail beside it, the six sink devices in rows ordered A1 B1 B2 A2 A3 B3 so that both stacks share their centroid, and above them the cascodes and the interdigitated top mirror. A middle column holds vout1 and cf1_g with the reset and right-plate switches. The left-plate switches sit above mim_array1, an inner grid of 6 by 4 MIM units ringed by dummies, whose Cs and Cr1 units are placed symmetrically under a half turn. mos_array1 fills the lower band with 13 by 6 units, Cf1's forty around Cin2's four in a cross-quad at the centre, ringed by dummies. sum1 is a metal4 spine between two vss lines along the top of mos_array1, a vss line on metal2 shields rp1 from the right-plate row's enable lines, and every clock and select line enters from the top edge and ends above its switches. Room is left beside the pair, beside the folding nodes and between the top mirror and its cascodes for the switches of a chopper.
+integrator1 is drawn by layout/integrator1.tcl (`make layout`) from the kit's own devices and straight wires, as one block of 289 by 169 um (48,774 um2). OTA1 takes the upper left: the input pair in two rows, A B B A over B A A B, in one diffusion with shorted dummy fingers at the row ends, the tail beside it, the six sink devices in rows ordered A1 B1 B2 A2 A3 B3, which puts the two stacks' centroids 1.09 um apart along the column (a third of the 3.26 um row pitch, because three rows of six cannot share one centroid), and above them the cascodes and the interdigitated top mirror. A middle column holds vout1 and cf1_g with the reset and right-plate switches. The left-plate switches sit above mim_array1, an inner grid of 6 by 4 MIM units ringed by dummies, whose Cs and Cr1 units are placed symmetrically under a half turn. mos_array1 fills the lower band with 13 by 6 units, Cf1's forty around Cin2's four in a cross-quad at the centre, ringed by dummies. sum1 is a metal4 spine between two vss lines along the top of mos_array1, a vss line on metal2 shields rp1 from the right-plate row's enable lines, and every clock and select line enters from the top edge and ends above its switches. Room is left beside the pair, beside the folding nodes and between the top mirror and its cascodes for the switches of a chopper.
 
 The kit's fill-blocking layer covers mos_array1, the sum1 spine, the pair, the right-plate row with rp1's path, and mim_array1, on metal1 to metal5, so that a chip's metal fill adds no capacitance there that the extraction lacks. Magic reads the block back as shielding metal, so the extraction that the decks simulate is made from the same drawing without the block (build/integrator1_bare.gds), while DRC and LVS check the drawing with it.
 
