@@ -356,6 +356,9 @@ Each is a patch in tests/faults/, applied by signoff to a copy of the project, a
    * - ota2_short_cascodes
      - OTA2's NMOS cascodes at L = 0.5 um instead of 3 um, which lowers OTA2's gain and so the model's l2
      - row loop_gain_ota2_low_supply
+   * - strongarm_no_pmos_pair
+     - the StrongARM's cross-coupled PMOS pair left out, so the output left high floats through the strobe-high phase
+     - row sr_hold of the latches bench (caught at tt, ss_cold and ss_hot; at ff_hot leakage holds the floating output)
    * - differentiator_short
      - the decimator's differentiators one bit short, so +2^24 wraps to -2^24
      - row decimator_bench
