@@ -97,6 +97,38 @@ WIRING = [
     ("cin2_wiring_mismatch_pct", "Cin2 wiring per unit less Cf1's, of the 1.0 pF unit", "%"),
 ]
 
+# a pair of figures reads as a range, and a format string such as .2e suits the small leaks
+MODEL = [
+    ("gain_in", "g", 3),
+    ("coupling", "c", 4),
+    ("leak1", "l1", ".2e"),
+    ("leak2", "l2", ".2e"),
+    ("error_offset", "e0 (Cr1 Vr)", 5),
+    ("error_slope", "e1 (Cr1 Vr)", 5),
+    ("step_mv", "Cr1 Vr / C0 (mV)", 2),
+    ("cv_k1", "k1 (/V)", 3),
+    ("cv_k2", "k2 (/V2)", 3),
+    (("vout1_low", "vout1_high"), "OTA1 limits (V)", 2),
+    (("vout2_low", "vout2_high"), "OTA2 limits (V)", 2),
+    ("ota1_offset_worst_mv", "o1, OTA1 offset (mV)", 2),
+    ("ota1_offset_sigma_mv", "OTA1 offset sigma (mV)", 2),
+    ("comparator_offset_worst_mv", "o2, comparator offset (mV)", 2),
+    ("comparator_offset_sigma_mv", "Comparator offset sigma (mV)", 2),
+    ("noise_inband_uv", "w, in band (uV rms)", 2),
+]
+
+SNDR = [
+    ("sndr_peak_db", "Peak SNDR (dB)", 2),
+    ("sndr_peak_amplitude_dbfs", "Amplitude (dBFS)", 0),
+]
+
+STEPS = [
+    ("model", "steps_vout1_min_v", "Model vout1 low (V)", 3),
+    ("model", "steps_vout1_max_v", "Model vout1 high (V)", 3),
+    ("steps", "vout1_min_v", "Transistors vout1 low (V)", 3),
+    ("steps", "vout1_max_v", "Transistors vout1 high (V)", 3),
+]
+
 FLOW_CORNERS = [("ss_100C_1v60", "slow (ss, 100 C, 1.60 V)"), ("ff_n40C_1v95", "fast (ff, -40 C, 1.95 V)")]
 
 
@@ -119,6 +151,9 @@ def number(text, source):
 
 
 def shown(value, decimals=None):
+    if isinstance(decimals, str):
+        mantissa, _, exponent = f"{value:{decimals}}".partition("e")
+        return f"{mantissa}e{int(exponent)}" if exponent else mantissa
     if decimals is not None:
         text = f"{value:.{decimals}f}"
         return text[1:] if re.fullmatch(r"-0\.?0*", text) else text
@@ -214,11 +249,11 @@ class Configuration:
                 return known[key]
         fail(f"no netlist is known for {figure} of {self.path}")
 
-    def variants(self, bench):
-        """(corner, at) of every run that the rows ask of a bench, in corner order."""
+    def variants(self, bench, figure=None):
+        """(corner, at) of every run that the rows ask of a bench, or of one of its figures, in corner order."""
         found = []
         for row in self.locked + self.own:
-            if row["figure"].split(".")[0] != bench:
+            if row["figure"].split(".")[0] != bench or (figure and row["figure"] != f"{bench}.{figure}"):
                 continue
             lists = [[(key, value) for value in (values if isinstance(values, list) else [values])]
                      for key, values in row.get("at", {}).items()]
@@ -227,7 +262,8 @@ class Configuration:
                     if (corner, at) not in found:
                         found.append((corner, at))
         if not found:
-            fail(f"no row of {self.path} reads the {bench} bench")
+            fail(f"no row of {self.path} reads {bench}.{figure}" if figure else
+                 f"no row of {self.path} reads the {bench} bench")
         return sorted(found, key=lambda variant: (self.corners.index(variant[0]), len(variant[1])))
 
 
@@ -462,6 +498,79 @@ class Tables:
             lines.append([heading, unit, value if value == NO_VALUE else shown(value)])
         return table(["Figure", "Unit", "Value"], lines)
 
+    def model(self):
+        run = self.run("copsig")
+        variants = run.configuration.variants("model")
+        columns = [(name, heading, decimals) for names, heading, decimals in MODEL for name in single(names)]
+        values = [dict(zip([name for name, _, _ in columns], self.figures(run, "model", variant, columns)))
+                  for variant in variants]
+        lines = []
+        for names, heading, _ in MODEL:
+            line = [heading]
+            for found in values:
+                cells = [found[name] for name in single(names)]
+                line.append(NO_VALUE if NO_VALUE in cells else " to ".join(cells))
+            lines.append(line)
+        return table(["Parameter"] + [label(variant) for variant in variants], lines)
+
+    def sndr(self):
+        run = self.run("copsig")
+        lines = [[label(variant)] + self.figures(run, "model", variant, SNDR)
+                 for variant in run.configuration.variants("model", "sndr_peak_db")]
+        return table(["Corner"] + [heading for _, heading, _ in SNDR], lines)
+
+    def agreement(self):
+        run = self.run("copsig")
+        variants = run.configuration.variants("modulator", "model_difference_pct")
+        corners = list(dict.fromkeys(corner for corner, _ in variants))
+        inputs = sorted({at for _, at in variants})
+        if any(len(at) != 1 or at[0][0] != "xin" for at in inputs):
+            fail(f"an agreement row of {run.configuration.path} is not set at xin alone")
+        lines = []
+        for corner in corners:
+            line = [corner]
+            for at in inputs:
+                if (corner, at) not in variants:
+                    fail(f"no row of {run.configuration.path} asks for model_difference_pct at {label((corner, at))}")
+                line += self.figures(run, "modulator", (corner, at), [("model_difference_pct", "", 3)])
+            lines.append(line)
+        return table(["Corner"] + [f"xin = {at[0][1]:g}" for at in inputs], lines)
+
+    def steps(self):
+        run = self.run("copsig")
+        corners = [corner for corner, _ in run.configuration.variants("steps")]
+        lines = []
+        for corner in corners:
+            line = [corner]
+            for bench, name, heading, decimals in STEPS:
+                line += self.figures(run, bench, (corner, ()), [(name, heading, decimals)])
+            lines.append(line)
+        return table(["Corner"] + [heading for _, _, heading, _ in STEPS], lines)
+
+    def reversal_high(self, run):
+        """The highest vout1 of the steps bench over the corners, and where."""
+        found = [(run.printed("steps", variant).one("vout1_max_v"), variant)
+                 for variant in run.configuration.variants("steps")]
+        value, variant = max(found, key=lambda pair: pair[0])
+        return f"{shown(value, 3)} V at {label(variant)}"
+
+    def extracted_step(self, run):
+        """vout1's step per unit of u1 in the modulator runs at the first corner."""
+        corner = run.configuration.corners[0]
+        variants = [variant for variant in run.configuration.variants("modulator", "model_difference_pct")
+                    if variant[0] == corner]
+        if not variants:
+            fail(f"no agreement row of {run.configuration.path} runs the modulator bench at {corner}")
+        steps = {run.printed("modulator", variant).one("model_step1_v") for variant in variants}
+        if len(steps) > 1:
+            fail(f"model_step1_v differs between the modulator runs at {corner}")
+        return f"{shown(steps.pop() * 1e3, 2)} mV at {corner}"
+
+    def substitutions(self):
+        run = self.run("copsig")
+        return [f".. |vout1 reversal high| replace:: {self.cell(self.reversal_high, run)}",
+                f".. |extracted step| replace:: {self.cell(self.extracted_step, run)}"]
+
     def decimator(self):
         run = self.run("copsig")
         corner = (run.configuration.corners[0], ())
@@ -503,8 +612,17 @@ class Tables:
             *part("blocks", self.blocks()),
             *part("wiring", self.wiring()),
             *part("decimator", self.decimator()),
+            *part("model", self.model()),
+            *part("sndr", self.sndr()),
+            *part("agreement", self.agreement()),
+            *part("steps", self.steps()),
+            *part("figures", self.substitutions()),
         ]
         return "\n".join(text).rstrip("\n") + "\n"
+
+
+def single(names):
+    return names if isinstance(names, tuple) else (names,)
 
 
 def read_slack(folder, suffix):

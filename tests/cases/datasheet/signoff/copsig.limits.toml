@@ -65,3 +65,18 @@ figure = "flow.setup_slack_ns"
 min = 0
 unit = "ns"
 corners = ["tt"]
+
+[[spec]]
+name = "sndr"
+about = "Peak SNDR in 1 kHz, model at each corner's block parameters"
+figure = "model.sndr_peak_db"
+min = 74
+unit = "dB"
+
+[[spec]]
+name = "agreement"
+about = "Model against transistors on the weighted mean"
+figure = "modulator.model_difference_pct"
+max = 1
+unit = "% FS"
+at = { xin = [-0.6, 0.6] }

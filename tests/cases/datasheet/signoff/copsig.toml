@@ -5,6 +5,15 @@ name = "modulator"
 command = "true"
 
 [[bench]]
+name = "steps"
+deck = "steps.sp"
+post = "true"
+
+[[bench]]
+name = "model"
+command = "true"
+
+[[bench]]
 name = "stability1"
 deck = "stability1.sp"
 
@@ -69,6 +78,13 @@ min = 60
 unit = "dB"
 corners = ["ss_cold"]
 at = { vdd = 1.62 }
+
+[[spec]]
+name = "reversal_high"
+about = "Highest first-integrator output through full-scale reversals"
+figure = "steps.vout1_max_v"
+max = 1.3
+unit = "V"
 
 [[fault]]
 name = "strobe_on_phi1"
