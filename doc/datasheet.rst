@@ -16,6 +16,10 @@ One clock cycle of the loop does
 
 u1 is the charge on Cf1 measured from its reset charge at vcap, in units of Cr1 Vr, and u2 the charge on Cf2 in units of Cr2 Vr. Cin2 is built of the same MOS unit as Cf1 with the same channel bias, so the charge it passes on is exactly 4/40 of the charge change on Cf1. The first output centres on vcap (1.125 V), and the bitstream mean m gives the input as xin = 1.25 m, where 1.25 is Cr1/Cs. Overload begins at 1.25 times full scale.
 
+.. include:: results.rst
+   :start-after: .. begin figures
+   :end-before: .. end figures
+
 Ports
 -----
 
@@ -108,7 +112,7 @@ The values at tt are the unit's small-signal capacitance from the capacitors ben
      - cap_mim_m3_1, 7.2 by 7.2 um, on vout2, its other plate grounded through about 4 kohm and an NMOS during phi1 only
      - 2.16 pF
 
-One unit of u1 is Cr1 Vr / Cf1, which moves vout1 by about 13 mV at tt and 15 mV at ss_cold, where the capacitors bench (run with --corner ss_cold) gives 124 fF for the MIM unit, so the 0.35 V window about vcap holds about 12 units. Full-scale reversals take vout1 to 1.295 V at ss_cold in the sign-off run (steps bench, integrator1 extracted), and OTA2's own saturation is what bounds u2 there. One unit of u2 is 50 mV.
+One unit of u1 is Cr1 Vr / Cf1, which moves vout1 by about 13 mV at tt and 15 mV at ss_cold, where the capacitors bench (run with --corner ss_cold) gives 124 fF for the MIM unit, so the 0.35 V window about vcap holds about 12 units. Full-scale reversals take vout1 to |vout1 reversal high| in the sign-off run (steps bench, integrator1 extracted), and OTA2's own saturation is what bounds u2 there. One unit of u2 is 50 mV.
 
 Clocking
 --------
@@ -210,88 +214,66 @@ model/copsig_model.sv is a real-number SystemVerilog model that steps once per c
    vout1 = vcap + dv, where C0 (dv + k1 dv^2 / 2 + k2 dv^3 / 3) = u1 Cr1 Vr, clipped at OTA1's limits
    vout2 = vmid + u2 Cr2 Vr / Cf2
 
-Its parameters come from block simulations at the corner of the run, made by benches/blocks.py in one ngspice process. They are listed below. The model bench (benches/model.py) adds o1, o2 and w, and the modulator bench leaves them at zero.
+Its parameters come from block simulations at the corner of the run, made by benches/blocks.py in one ngspice process. The model bench (benches/model.py) adds o1, o2 and w, and the modulator bench leaves them at zero.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 40 24 24
+   :widths: 16 84
 
    * - Parameter
      - Meaning and source
-     - tt
-     - Range over the corners
    * - g
      - Cs / Cr1, the MIM arrays at 100 kHz
-     - 0.800
-     - 0.800
    * - c
      - (Cin2 / Cf1) (Cr1 / Cr2), the MOS array at vcap and the MIM arrays
-     - 0.4994
-     - 0.4989 to 0.4996
    * - l1, l2
      - (Cs + Cr1) / (A1 Cf1) and (Cin2 + Cr2) / (A2 Cf2), with each OTA's open-loop dc gain at its operating level
-     - 5.9e-6, 2.0e-4
-     - 4.6e-6 to 9.4e-6, 2.0e-4 to 2.5e-4
    * - e0, e1
-     - the first integrator's charge error per cycle, 16 nominal cycles of the drawn integrator1 at x = -0.6, 0 and 0.6, each with the selections that the ideal loop makes at its input
-     - -0.00185, 0.00000
-     - -0.00185 to +0.00016, -0.00003 to +0.00003
-   * - C0 Cr1 Vr, k1, k2
+     - the first integrator's charge error per cycle, as offset and slope against x, from 16 nominal cycles of the drawn integrator1 at x = -0.6, 0 and 0.6, each with the selections that the ideal loop makes at its input
+   * - Cr1 Vr / C0, k1, k2
      - vout1's step per unit from the same transient, and Cf1's C(V) from 0.85 to 1.40 V
-     - 13.8 mV, 0.22 /V, -0.49 /V2
-     - 12.1 to 15.8 mV
    * - OTA limits
      - output levels where the open-loop gain falls to 10
-     - 0.2 to 1.7 V (both)
-     - lower 0.15 to 0.25 V, upper 1.5 to 1.75 V
    * - o1
-     - the largest OTA1 offset of 30 mismatched copies, as charge per cycle
-     - 0.90 mV
-     - 0.90 to 1.04 mV in magnitude (sigma 0.37 to 0.38 mV)
+     - the largest OTA1 offset of 30 mismatched copies, which the model takes as charge per cycle
    * - o2
      - the largest comparator offset of 30 mismatched copies, by successive approximation to 0.5 mV
-     - 5.75 mV
-     - 5.25 to 7.75 mV (sigma 2.4 to 3.0 mV)
    * - w
      - white noise per cycle whose 10 Hz to 1 kHz part equals the noise estimate, seed 1
-     - 12.0 uV in band
-     - 10.4 to 13.5 uV
 
-The model bench runs a sine at 242 Hz (bin 31 of 2^16 cycles, after 2,048 cycles discarded) at amplitudes from -80 to 0 dBFS, where 0 dBFS is plus and minus 0.5 V, and takes SNDR from 10 Hz to 1 kHz with a Blackman-Harris window. The window spreads dc over the bins below 31 Hz, which are left out. The peak SNDR is 89.5 dB at tt, 89.9 dB at ss_cold, 88.8 dB at ss_hot and 88.5 dB at ff_hot, each at -1 or -2 dBFS, against the specification's 74 dB. Noise sets it: 13.5 uV rms in band against a -1 dBFS sine of 315 mV rms gives 87.4 dB, and the ideal loop alone gives about 99 dB.
+The model bench gives these values at each corner, with the sigma of the 30 offsets beside o1 and o2:
+
+.. include:: results.rst
+   :start-after: .. begin model
+   :end-before: .. end model
+
+The model bench runs a sine at 242 Hz (bin 31 of 2^16 cycles, after 2,048 cycles discarded) at amplitudes from -80 to 0 dBFS, where 0 dBFS is plus and minus 0.5 V, and takes SNDR from 10 Hz to 1 kHz with a Blackman-Harris window. The window spreads dc over the bins below 31 Hz, which are left out. The peak SNDR at each corner, and the amplitude that gave it:
+
+.. include:: results.rst
+   :start-after: .. begin sndr
+   :end-before: .. end sndr
+
+Noise sets the peak. The in-band noise w against a -1 dBFS sine of 315 mV rms gives an SNDR close to it, while the ideal loop without noise gives about 99 dB.
 
 .. image:: model_sndr.png
 
 .. image:: model_spectrum.png
 
-The model's agreement with the transistors is taken in every modulator run, from the model run with noise and mismatch off at the same input for the same 200 cycles, with parameters simulated in the same run:
+The model's agreement with the transistors is taken in every modulator run, from the model run with noise and mismatch off at the same input for the same 200 cycles, with parameters simulated in the same run. Each figure is 1.25 times the difference of the two weighted means, in % FS:
 
-.. list-table::
-   :header-rows: 1
+.. include:: results.rst
+   :start-after: .. begin agreement
+   :end-before: .. end agreement
 
-   * - Corner
-     - xin = -0.6
-     - xin = 0
-     - xin = 0.6
-   * - tt
-     - 0.054
-     - 0.054
-     - 0.081
-   * - ss_cold
-     - 0.027
-     - 0.027
-     - 0.027
-   * - ss_hot
-     - 0.054
-     - 0.027
-     - 0.027
-   * - ff_hot
-     - 0.081
-     - 0.107
-     - 0.107
+The weighted mean moves in steps of 2/9312, which is 0.027% FS, so each figure is a whole number of such steps. With the charge error set to zero, the model differed by 0.30% FS from the modulator run at tt, xin = 0.6, that `make` ran on commit 7427bd4 (integrator1 extracted), with the other parameters from the block circuits at tt.
 
-The figures are 1.25 times the difference of the two weighted means, in % FS, against the specification's 1% FS. The weighted mean moves in steps of 2/9312, which is 0.027% FS, so each figure is one to four such steps. With the charge error set to zero, the model differed by 0.30% FS from the modulator run at tt, xin = 0.6, that `make` ran on commit 7427bd4 (integrator1 extracted), with the other parameters from the block circuits at tt.
+The model bench also steps the input between every pair of levels from -1 to +1 FS, holding each for 10, 20 and 150 cycles, after the reversal sequence of the steps bench. The range of vout1 through this sequence is given at each corner beside the range that the steps bench gives on transistors through the reversals alone:
 
-The model bench also steps the input between every pair of levels from -1 to +1 FS, holding each for 10, 20 and 150 cycles, after the reversal sequence of the steps bench. vout1 stays within 0.974 to 1.254 V (ss_hot). At ss_cold the model's vout1 reaches 1.228 V where the steps bench on transistors reaches 1.295 V, because the model gives vout1 at the end of each phi2 and the bench takes the whole waveform.
+.. include:: results.rst
+   :start-after: .. begin steps
+   :end-before: .. end steps
+
+The two ranges differ because the model gives vout1 at the end of each phi2 where the bench takes the whole waveform, and because the model's sequence goes on to steps that the bench does not make.
 
 Decimator
 ---------
@@ -373,7 +355,7 @@ integrator1 is drawn by layout/integrator1.tcl (`make layout`) from the kit's ow
 
 The kit's fill-blocking layer covers mos_array1, the sum1 spine, the pair, the right-plate row with rp1's path, and mim_array1, on metal1 to metal5, so that a chip's metal fill adds no capacitance there that the extraction lacks. Magic reads the block back as shielding metal, so the extraction that the decks simulate is made from the same drawing without the block (build/integrator1_bare.gds), while DRC and LVS check the drawing with it.
 
-The extraction is capacitance only, with parallel fingers merged by tools/merge_fingers.py. It counts the metal of rp1 that lies over the MIM bottom plates as capacitance to them, which the top plate screens in silicon, so Cs and Cr1 read about 5% high on the extraction and the first output steps by 13.81 mV per unit at tt against 13.16 mV on the schematic (offset1 bench). The ratio of Cs to Cr1 moves by 0.07%.
+The extraction is capacitance only, with parallel fingers merged by tools/merge_fingers.py. It counts the metal of rp1 that lies over the MIM bottom plates as capacitance to them, which the top plate screens in silicon, so Cs and Cr1 read about 5% high on the extraction. The first output steps per unit by |extracted step| on the extraction in the sign-off run (modulator bench), against 13.16 mV at tt on the schematic (offset1 bench by signoff sim, commit aeb5bdb). The ratio of Cs to Cr1 moves by 0.07%.
 
 The extraction's wiring, in the same run:
 
