@@ -27,36 +27,36 @@ rtl/sinc3_decimator.sv decimates the bitstream by 256 with a sinc3 filter in 26-
 
 ## Results
 
-All figures come from one sign-off run, `signoff run` on signoff/copsig.toml and on signoff/integrator1.toml (the sign-off run in .ci/run on a clean clone of commit 855fedc, 2026-12-23, both SIGNOFF PASS). integrator1 is drawn, and every deck that holds it simulates its capacitance extraction with parallel fingers merged. Every other cell is simulated from its schematic. The model takes its parameters from block simulations made in the same bench at the same corner. The worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) and inputs is given, with where it occurred.
+All figures come from one sign-off run, `signoff run` on signoff/copsig.toml and on signoff/integrator1.toml (the sign-off run in .ci/run on a clean clone of commit 72de4e7, 2026-12-24, with an empty HOME and a copy of the lock beside it; both SIGNOFF PASS). integrator1 is drawn, and every deck that holds it simulates its capacitance extraction with parallel fingers merged. Every other cell is simulated from its schematic. The model takes its parameters from block simulations made in the same bench at the same corner. The worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) and inputs is given, with where it occurred.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Weighted-mean error, whole modulator, typical corner | at most 3% FS | 0.32% FS | tt, xin = 0.6 | transistors, integrator1 extracted |
-| Weighted-mean error, every corner | at most 3% FS | 0.32% FS | tt, xin = 0.6 | transistors, integrator1 extracted |
-| Power at typical | at most 320 uW | 314.3 uW | tt, xin = 0.6 | transistors, integrator1 extracted |
+| Weighted-mean error, whole modulator, typical corner | at most 3% FS | 0.164% FS | tt, xin = -0.6 | transistors, integrator1 extracted |
+| Weighted-mean error, every corner | at most 3% FS | 0.164% FS | tt, xin = -0.6 | transistors, integrator1 extracted |
+| Power at typical | at most 320 uW | 293.8 uW | tt, xin = 0.6 | transistors, integrator1 extracted |
 | Start-up after a 20 us supply ramp | at most 8 cycles | 0 cycles | every corner | transistors, integrator1 extracted |
-| OTA1 dc loop gain in feedback | at least 60 dB | 64.5 dB | ss_hot | integrator1 extracted |
-| OTA1 dc loop gain, drawn core alone | at least 60 dB | 64.5 dB | ss_hot | extracted |
-| OTA1 phase margin | at least 60 deg | 63.9 deg | ff_hot | integrator1 extracted |
-| OTA1 unity-gain frequency | at least 5 MHz | 5.34 MHz | ss_hot | integrator1 extracted |
-| OTA2 dc loop gain in feedback | at least 60 dB | 64.1 dB | ff_hot | schematic |
+| OTA1 dc loop gain in feedback | at least 60 dB | 66.3 dB | ss_hot | integrator1 extracted |
+| OTA1 dc loop gain, drawn core alone | at least 60 dB | 66.3 dB | ss_hot | extracted |
+| OTA1 phase margin | at least 60 deg | 65.1 deg | ff_hot | integrator1 extracted |
+| OTA1 unity-gain frequency | at least 5 MHz | 5.27 MHz | ff_hot | integrator1 extracted |
+| OTA2 dc loop gain in feedback | at least 60 dB | 64.0 dB | ff_hot | schematic |
 | OTA2 phase margin | at least 60 deg | 66.2 deg | ff_hot | schematic |
 | OTA2 unity-gain frequency | at least 5 MHz | 5.75 MHz | ff_hot | schematic |
-| Comparator offset sigma, 30 mismatch samples | at most 15 mV | 3.29 mV | tt | schematic |
-| In-band noise, 10 Hz to 1 kHz, estimate | at most 20 uV rms | 13.5 uV rms | ff_hot | integrator1 extracted |
-| In-band noise, stretch | at most 12 uV rms | 13.5 uV rms, missed | ff_hot | integrator1 extracted |
-| Peak SNDR in 1 kHz | at least 74 dB | 88.5 dB | ff_hot, -1 dBFS | model |
-| Peak SNDR, stretch | at least 80 dB | 88.5 dB | ff_hot, -1 dBFS | model |
-| Model against transistors on the weighted mean | within 1% FS | 0.107% FS | ff_hot, xin = 0 and 0.6 | model and transistors |
+| Comparator offset sigma, 30 mismatch samples | at most 15 mV | 2.67 mV | tt | schematic |
+| In-band noise, 10 Hz to 1 kHz, estimate | at most 20 uV rms | 13.66 uV rms | ff_hot | integrator1 extracted |
+| In-band noise, stretch | at most 12 uV rms | 13.66 uV rms, missed | ff_hot | integrator1 extracted |
+| Peak SNDR in 1 kHz | at least 74 dB | 88.4 dB | ff_hot | model |
+| Peak SNDR, stretch | at least 80 dB | 88.4 dB | ff_hot | model |
+| Model against transistors on the weighted mean | within 1% FS | 0.054% FS | tt, xin = 0 | model and transistors |
 | Decimator bench failures | 0 | 0 | one run | Icarus |
 | Unknown decimator output bits after reset | 0 | 0 | one run | Icarus |
 | Decimator routing violations | 0 | 0 | one run | OpenROAD flow |
-| Decimator setup slack, slow and fast, 5% derate | at least 0 ns | 8.87 ns | slow | OpenROAD flow |
-| Decimator hold slack, slow and fast, 5% derate | at least 0 ns | 0.137 ns | fast | OpenROAD flow |
+| Decimator setup slack, slow and fast, 5% derate | at least 0 ns | 8.85 ns | one run | OpenROAD flow |
+| Decimator hold slack, slow and fast, 5% derate | at least 0 ns | 0.146 ns | one run | OpenROAD flow |
 
-The project's own rows hold as well. The first integrator's input-referred offset at x = 0 on the drawn core alone lies within -0.82 to +0.31% FS at the mean plus and minus 3 sigma of 30 mismatch samples (limit plus and minus 0.9% FS). OTA2 keeps 63.5 dB at ff, 85 C, 1.62 V. No modulator run has a wrong comparator decision or a late reference-select edge. vout1 stays within 1.055 to 1.199 V over cycles 9 to 200, within 1.015 to 1.295 V through full-scale reversals (steps bench, ss_cold), 5 mV inside the 1.3 V limit, and within 0.974 to 1.254 V in the model's steps between dc levels (ss_hot). OTA1's tail keeps 353 mV of saturation margin and its mirror and sinks 56 mV. The clock generator gives a non-overlap gap of at least 8.2 ns, delayed phases at least 5.4 ns late, and a strobe at least 7.7 ns ahead of phi1d, and the comparator decides 5 mV within 0.50 ns. DRC (KLayout's deck and Magic's) and LVS of integrator1 are clean, and its wiring is 4,983 fF. The five planted faults (the strobe moved to phi1, an inverted reset output, Cs's plates swapped in the layout, OTA2's cascodes too short, and the decimator's differentiators a bit short) are each caught. The full table is build/signoff/copsig/spec/table.md after a run, and doc/datasheet.rst gives every row with its source. signoff/pending lists what is not met or not built, and holds only the missed noise stretch row. The range crossings, run once outside CI by `make crossings`, are recorded in doc/crossings.rst, where every binding row holds.
+The project's own rows hold in the same run. No modulator run has a wrong decision, a late reference-select edge or an output bit that differs from the selection fed back (feedback_mismatches). vout1 stays within 1.059 to 1.196 V over cycles 9 to 200, within 1.018 to 1.293 V through full-scale reversals (steps bench, ss_cold) and within 0.991 to 1.255 V in the model's steps between dc levels (ss_cold). On the drawn core alone the first integrator's input-referred offset at x = 0 lies within -0.825 to +0.512% FS at the mean plus and minus 3 sigma of 100 mismatch samples at tt (limit plus and minus 0.9% FS), and its charge gain is within 0.009% of the extracted Cs/Cr1. The closed latches move by at most 27.6 mV (sr_hold, ss_cold) through a strobe-high phase with the input reversing and vmid kicked. The drawn core is 48,774 um2 with 232 fF of wiring from sum1 to ac ground. The seven planted faults (the strobe moved to phi1, an inverted reset output, the StrongARM without its PMOS pair, OTA2's cascodes too short, the decimator's differentiators a bit short, Cs's plates swapped in the layout and a right-plate switch on phi1d) are each caught. doc/datasheet.rst gives every row with its source and the per-corner tables, which tools/datasheet_tables.py writes into doc/results.rst from the run. signoff/pending lists what is not met or not built: the missed noise stretch row and the second integrator's locked row, which waits for its layout. The range crossings, run once outside CI by `make crossings`, are recorded in doc/crossings.rst.
 
-In that run `make check` took 1121 s (18.7 minutes) on 8 cores, and the bench runs took 111.3 CPU minutes in all (ngspice analysis time of the decks, and the CPU time that each command bench prints, faults and both configurations included). The twelve modulator runs, each with its block simulations and model run, took 73 CPU minutes, the longest 389 s (ss_cold, xin = 0.6). The model bench took 69 s a corner and the OpenROAD flow 221 s. CI prints the CPU time of every bench from the run's logs. These CPU figures depend on the load of the machine: a second clean-clone run of the same benches (commit 61c5dd8) took 129.0 CPU minutes and 1313 s, with every bench 10 to 20% slower, and the modulator run at tt, xin = 0.6, that `make` ran on commit 7427bd4 with little else on the machine took 289 s against 383 s inside the sign-off run. The OTA2 fault has since been aimed at the single-corner row loop_gain_ota2_low_supply, which saves three of its four stability2 runs.
+Simulation time is the tightest budget, so each whole run is compared with that of commit 235d39d on the same machine at the same load. In the run above, .ci/run of 72de4e7 and .ci/run of 235d39d (a clean clone with nothing beside it, so its lock check was N/A) ran together, four cores each. The bench runs took 101.0 CPU minutes against 107.5 for 235d39d (ngspice analysis time of the decks and the CPU time that each command bench prints, faults and both configurations included), a ratio of 0.94 against the budget of 1.2. make check took 1723 s against 1848 s. The twelve modulator runs took 55.0 CPU minutes, the longest 310 s, and the 100 offset1 samples 7.3 CPU minutes. CI prints the CPU time of every bench from the run's logs.
 
 ![Modulator at tt, xin = 0.6](doc/modulator_tt.png)
 
@@ -91,6 +91,7 @@ The project needs these on the machine. `.ci/run` installs the Python packages a
 | `make crossings` | each block's shortest bench once at the range crossings, written to doc/crossings.rst |
 | `make flow` | the decimator through the OpenROAD flow, printing its route violations and slacks |
 | `make layout-plot` | redraws doc/integrator1_layout.png |
+| `make datasheet-tables RUN="..."` | writes doc/results.rst, the datasheet's tables, from a finished sign-off run in build/signoff |
 
 `signoff sim signoff/copsig.toml BENCH --corner tt` runs one bench at one corner. Figures not yet met, and parts of the specification not built yet, are listed in signoff/pending, which CI prints.
 
