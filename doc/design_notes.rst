@@ -638,3 +638,8 @@ The bench now also holds the comparator with the strobe high for 980 ns, once in
      - 44.6
 
 These are from the latches bench by signoff sim at commit 32f2d91, and on a copy with the planted fault strongarm_no_pmos_pair applied. Every largest move of the intact cell falls in a strobe-high phase. The 27.58 mV at ss_cold is outa, held low, at the kick's trailing edge, and a copy of the deck at reltol = 1e-5 with a 0.05 ns maximum step gave 27.72 mV there. Without the pair the output left high has no pull-up and sags to about 1.37 V at tt. At ff_hot leakage holds it within 45 mV of vdd, so the row misses at tt, ss_cold and ss_hot, which is enough to catch the fault.
+
+Latches bench lost its dacdrv vector
+------------------------------------
+
+When dacdrv brought its latch out as the port dl, the latches bench still saved v(xdac.dl), which no longer exists inside the instance, and ngspice stopped at every corner with "no such vector xdac.dl" (a whole signoff run of commit b96e8e9 on a development copy, rows dacdrv_hold and sr_hold without a value). The deck now saves the port's net, v(dl).
